@@ -1,0 +1,125 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had only the
+specification, the plan and the locked rows. Each finding below was worked as
+a concrete failing case, the plan was corrected, and the fix is covered by the
+test or run named in the last column. A second reading of the plan added the
+cases C1 and C2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The first integrator sampled Cs against a floating hold node, so VIN
+       dropped out of x1 and the 256-cycle mean at +0.8 FS was 0.000. A
+       second topology with the hold capacitor on a node tied to VCM in
+       phase 1 put the integrator's pole at zero.
+     - high
+     - Ch sits between the summing node S and the OTA input G for good. In
+       phase 1 S is at VCM and Ci is between G and OUT. In phase 2 S floats
+       and Ci's left plate moves to S (``spice/irisum_int1.spice``).
+     - ``tests/test_cds_phase_table.py`` steps the phase table with ideal
+       switches and an OTA of gain A and offset Vos, and shows gain Cs/Ci,
+       offset near Vos/A and a leak that falls about a hundredfold from
+       A = 100 to A = 1000. The cte bench prints the DC gain from VIN to
+       x1 (``cte.gain``). Rows dc_mean_typical and dc_mean.
+   * - R2
+     - Slewing budgeted with the whole tail current. Each output slews with
+       half the tail, and the step at G for VIN = -0.8 FS against D = 1 is
+       0.55 V. A 4 uA tail gives 0.20% charge-transfer error at ss_cold.
+     - high
+     - OTA1 tail 6 uA, sized with Itail/2 and the divider at G.
+     - Row charge_transfer at every corner. The cte bench applies that step
+       after reset with a 55% CLK duty, which makes phase 2 the short phase
+       (case C1).
+   * - R3
+     - With G meeting no driven node, 256 pA of leakage at 105 C walks its
+       common mode 79 uV a cycle, which a 65536-cycle record cannot absorb.
+     - medium
+     - The chosen topology returns Ci's left plate from S to G every cycle,
+       which restores G's common mode.
+     - ``tests/test_cds_phase_table.py`` (G within 2 mV of VCM after 6000
+       cycles with 256 pA). ``make g-drift`` runs irisum_int1 alone for
+       6000 cycles at ff_hot and records G's common mode.
+   * - R4
+     - With phases stopped during BIAS, three SETTLE refreshes leave the
+       switched-capacitor CMFB 0.44 V off at READY, and the mean at +0.8 FS
+       is off by 2.7% at ss_cold.
+     - medium
+     - While int_rst is high, OTA1 and OTA2 tie their outputs to VCM and
+       their CMFB control node to its operating bias, which presets every
+       CMFB capacitor.
+     - Row ready_order counts OTA1's output common mode within 20 mV of VCM
+       as settled (``scripts/irisum_measure.py``, wake). Row dc_mean.
+   * - R5
+     - Nothing puts the state machine into SLEEP at power-up with ENABLE
+       high and RESET low, so READY can rise before the bias starts.
+     - high
+     - RESET must be high while the supplies ramp (README pin table).
+       Unused state codes go to SLEEP.
+     - The wake bench ramps the supplies with ENABLE and RESET high (case b
+       of row ready_order). The RTL testbench resets from an unknown state.
+   * - R6
+     - The wake-up count missed the state register's own edge, so READY came
+       at 19.53 us, 0.47 us inside the 20 us row.
+     - medium
+     - bias_en is ENABLE and not RESET, combinational. BIAS lasts 2 cycles
+       and SETTLE 3, so READY rises at edge 8.
+     - Row enable_to_ready at every corner. The RTL testbench checks the
+       edge table.
+   * - R7
+     - CI's CPU did not close with faults planted in the whole circuit.
+     - medium
+     - Seven long runs only. Faults aim at block benches.
+     - The README records each long run's CPU time.
+   * - R8
+     - VDDA and VDDD apart by 0.36 V leave VDDA PMOS gates half on.
+     - medium
+     - One supply routed as two pins, at most 50 mV apart. Every bench sets
+       VDDD from the corner parameter vddd.
+     - Row powerdown_current at every corner.
+   * - R9
+     - DOUT valid 100 ns after CLK rises was too early at ss_cold.
+     - low
+     - DOUT is captured on the next rising CLK edge.
+     - The dc bench prints the CLK-to-DOUT delay (``dc.clk_dout_max_ns``,
+       ``dc.clk_dout_min_ns``).
+   * - R10
+     - Sleep leakage was budgeted from one gate's average at 100 C.
+     - low
+     - Leakage is budgeted at 105 C in the frozen sleep states. Inverters on
+       VDDA use long channels and high-threshold PMOS.
+     - Rows powerdown_current and powerdown_current_stretch (the sleep bench
+       prints the VDDA current).
+   * - R11
+     - The ideal loop's 256-cycle mean from reset is off by up to 1.14% FS,
+       not 0.5%.
+     - low
+     - The statement was corrected. At least 0.86% FS of the 2% row is left
+       to the circuit.
+     - The dc bench prints the ideal loop's error beside the circuit's
+       (``dc.ideal_error_pct``).
+   * - C1
+     - The charge-transfer bench ran at 45% CLK duty, which gives phase 2,
+       the integrating phase that follows CLK low, the long half. At 55%
+       duty phase 2 is about 195 ns shorter.
+     - high
+     - Phase 1 follows CLK high and phase 2 follows CLK low. The cte bench
+       runs CLK at 55% duty.
+     - Row charge_transfer (``benches/cte.sp``).
+   * - C2
+     - The charge-transfer row is judged on the schematic. A drawn
+       integrator with an LVS error or too much wiring capacitance at S, G
+       or the outputs would still pass.
+     - high
+     - A configuration of kind analog for irisum_int1 with its layout and
+       the charge_transfer row on the extracted netlist, with a planted
+       layout fault, and CI running every configuration in signoff/.
+     - Not built yet. Listed in ``signoff/pending`` until the layout lands.

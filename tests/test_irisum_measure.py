@@ -1,0 +1,161 @@
+import numpy as np
+import pytest
+
+import irisum_measure as measure
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+PERIOD = 1953e-9
+VDD = 1.8
+
+
+def square(time, period, delay=0.0, duty=0.5, edge=1e-9):
+    """A CLK-like wave with linear edges."""
+    phase = np.mod(time - delay, period)
+    high = duty * period
+    wave = np.where(phase < high, 1.0, 0.0)
+    wave = np.where(phase < edge, phase / edge, wave)
+    wave = np.where((phase >= high) & (phase < high + edge), 1 - (phase - high) / edge, wave)
+    return VDD * wave
+
+
+def dout_wave(time, bits, delay):
+    """DOUT that CLK rise k + 1 captures as bit k, changing delay after rise k."""
+    index = np.floor((time - delay) / PERIOD).astype(int)
+    index = np.clip(index, -1, len(bits) - 1)
+    values = np.where(index >= 0, np.asarray(bits)[np.maximum(index, 0)], 0)
+    return VDD * values
+
+
+def waves_for(bits, delay=150e-9, ready_at=0.5 * PERIOD, vdiff=0.5, fs=1.0):
+    time = np.arange(0, (len(bits) + 3) * PERIOD, 5e-9)
+    return {
+        "time": time,
+        "v(clk)": square(time, PERIOD),
+        "v(dout)": dout_wave(time, bits, delay),
+        "v(ready)": np.where(time > ready_at, VDD, 0.0),
+        "v(vdda)": np.full_like(time, VDD),
+        "v(fs)": np.full_like(time, fs),
+        "v(vdiff)": np.full_like(time, vdiff),
+    }
+
+
+def write_wrdata(path, waves):
+    names = list(waves)
+    data = np.column_stack([waves[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data)
+
+
+def test_crossings_rising_and_falling():
+    time = np.arange(0, 4 * PERIOD, 1e-9)
+    clk = square(time, PERIOD)
+    rises = measure.crossings(time, clk, VDD / 2)
+    falls = measure.crossings(time, clk, VDD / 2, rising=False)
+    assert rises[1] == pytest.approx(PERIOD + 0.5e-9, abs=1e-10)
+    assert falls[0] == pytest.approx(0.5 * PERIOD + 0.5e-9, abs=1e-10)
+
+
+def test_mean_of_three_quarters_ones():
+    bits = [1, 1, 0, 1] * 64
+    result = measure.measure_dc(waves_for(bits, vdiff=0.5))
+    print("mean of 3/4 ones:", result["mean"])
+    assert result["ones"] == 192
+    assert result["mean"] == pytest.approx(0.5)
+    assert result["error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_error_keeps_input_sign():
+    bits = [1, 0, 0, 0] * 64
+    assert measure.measure_dc(waves_for(bits, vdiff=-0.5))["error_pct"] == pytest.approx(0.0)
+    assert measure.measure_dc(waves_for(bits, vdiff=0.5))["error_pct"] == pytest.approx(100.0)
+
+
+def test_full_scale_divides_input():
+    bits = [1, 1, 0, 1] * 64
+    result = measure.measure_dc(waves_for(bits, vdiff=1.0, fs=2.0))
+    assert result["error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_samples_on_rising_edge_not_falling():
+    # DOUT changes 0.3 us after each rise, so a sampler on the fall reads the next bit
+    bits = [1, 0] * 128
+    waves = waves_for(bits, delay=0.3e-6, ready_at=0.3 * PERIOD)
+    sampled, _ = measure.bitstream(waves["time"], waves["v(clk)"], waves["v(dout)"],
+                                   waves["v(ready)"], VDD / 2, 256)
+    assert list(sampled[:4]) == [1, 0, 1, 0]
+
+
+def test_counts_only_after_ready():
+    bits = [1] * 20 + [0, 1] * 128
+    waves = waves_for(bits, ready_at=20.5 * PERIOD)
+    result = measure.measure_dc(waves)
+    assert result["ones"] == 128
+
+
+def test_too_few_cycles_fails():
+    with pytest.raises(measure.MeasureError, match="CLK rises"):
+        measure.measure_dc(waves_for([1, 0] * 20))
+
+
+def test_ready_never_rises_fails():
+    waves = waves_for([1, 0] * 130)
+    waves["v(ready)"] = np.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasureError, match="READY"):
+        measure.measure_dc(waves)
+
+
+def test_clk_to_dout_picks_slowest_and_fastest():
+    time = np.arange(0, 6 * PERIOD, 1e-9)
+    clk = square(time, PERIOD)
+    for first, second in ((150e-9, 20e-9), (20e-9, 150e-9)):
+        dout = np.zeros_like(time)
+        dout[time > PERIOD + first] = VDD
+        dout[time > 3 * PERIOD + second] = 0.0
+        slowest, fastest = measure.clk_to_dout(time, clk, dout, VDD / 2)
+        assert slowest == pytest.approx(150e-9, abs=2e-9)
+        assert fastest == pytest.approx(20e-9, abs=2e-9)
+
+
+def test_settle_time_of_exponential():
+    time = np.linspace(0, 10e-6, 10001)
+    signal = 1.0 - np.exp(-time / 1e-6)
+    assert measure.settle_time(time, signal, 1.0, 0.05) == pytest.approx(3.0e-6, rel=0.01)
+    assert measure.settle_time(time, signal, 1.0, 0.05, start=1e-6) == pytest.approx(2.0e-6, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, signal, 1.0, 1e-6)
+
+
+def test_drift_sign_and_size():
+    assert measure.drift_per_cycle([0.0, 1e-4, 2e-4, 3e-4]) == pytest.approx(1e-4)
+    assert measure.drift_per_cycle([3e-4, 2e-4, 1e-4, 0.0]) == pytest.approx(-1e-4)
+
+
+def test_ideal_loop_error_from_reset():
+    assert abs(measure.ideal_loop_mean(-0.5, 256) + 0.5) == pytest.approx(0.0078125)
+    assert abs(measure.ideal_loop_mean(0.8, 256) - 0.8) < 0.0115
+
+
+def test_cli_reads_file(tmp_path, capsys):
+    path = tmp_path / "dc.txt"
+    write_wrdata(path, waves_for([1, 1, 0, 1] * 64))
+    assert measure.main(["dc", str(path)]) == 0
+    assert "error_pct = 0" in capsys.readouterr().out
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert measure.main(["dc", str(tmp_path / "absent.txt")]) == 1
+    assert "no such waveform file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "short_row.txt"])
+def test_garbled_file_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / name)
+
+
+def test_missing_column_fails(tmp_path):
+    waves = waves_for([1, 0] * 130)
+    del waves["v(fs)"]
+    with pytest.raises(measure.MeasureError, match="v\\(fs\\) missing"):
+        measure.measure_dc(waves)
