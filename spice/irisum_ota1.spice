@@ -12,6 +12,8 @@ XIRST_N rstb RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1
 XRN IB vbn VSS sky130_fd_pr__res_high_po w=0.35 l=380
 XMC0 vbn IB ncas0 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB0 ncas0 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* 0.5 pF on vbn against the refresh switch kicks
 XCB vbn VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * pmos bias branch, 0.5 uA, cascoded the same way: vcp sits I*RP below vbp
@@ -28,7 +30,7 @@ XMT tail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=12 ad=0.58 as=0.58 pd=4.5
 XM1 foldn INP tail VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XM2 foldp INN tail VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* top sources, 6 uA each
+* top sources, 6 uA each, weak inversion for about 0.19 V of drain headroom
 XMP1 foldn vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2 foldp vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -40,19 +42,19 @@ XMPC2 OUTP vcp foldp VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 m=6 ad=1.16 as=1.16 pd
 XMNC1 OUTN IB sinkn VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNC2 OUTP IB sinkp VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output sinks, set by the common-mode feedback
+* output sinks, 3 uA each, set by the common-mode feedback
 XMNS1 sinkn cmfbg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNS2 sinkp cmfbg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sense capacitors
+* sense capacitors, 200 fF
 XCCP OUTP cmfb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCCN OUTN cmfb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* Split the control node from the sink gates with one small resistor.
-* It is a pole near 1 GHz, and gives the loop bench a place to break the common-mode loop.
+* Split the control node from the sink gates with about 1.5 kohm. Its pole is
+* above 200 MHz, and the loop bench breaks the common-mode loop across it.
 XRG cmfb cmfbg VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
 
-* refresh capacitors, charged to vcm - vbn on P2, across the sense capacitors on P1
+* refresh capacitors, 50 fF, charged to vcm - vbn on P2, across the sense capacitors on P1
 XCRP refp_t refp_b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCRN refn_t refn_b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
