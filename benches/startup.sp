@@ -21,6 +21,8 @@ vib2b ib2b d2b 0
 xload1b d1b d1b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload2b d2b d2b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Gear, because the trapezoidal rule left a slow drift of several percent in the
+* measured branch currents with every node voltage settled.
 .option method=gear
 .control
 set num_threads=1

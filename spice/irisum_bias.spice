@@ -22,7 +22,7 @@ xm2f vp vn deg VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 xm2g vp vn deg VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2h vp vn deg VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* degeneration, about 290 kohm in six segments
+* degeneration, about 280 kohm in six segments
 xr1 deg r1 VSS sky130_fd_pr__res_high_po w=0.35 l=46.5
 xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=0.35 l=46.5
 xr3 r2 r3 VSS sky130_fd_pr__res_high_po w=0.35 l=46.5

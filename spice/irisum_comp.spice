@@ -1,0 +1,42 @@
+* Irisum comparator
+.subckt irisum_comp VDDA VSS INP INN CLK Q QB EN
+
+* tail, off while CLK is low
+xtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair, moderate size to limit kickback into the integrator
+xinp da INP tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinn db INN tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cross-coupled latch, outn falls when INP is higher
+xlna outn outp da VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlnb outp outn db VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlpa outn outp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlpb outp outn VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* precharge every internal node to VDDA so that no decision is remembered.
+* The tail is precharged too, because left floating it holds the larger input
+* of the last cycle less a threshold and so remembers a large input.
+xpca outn CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpcb outp CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpcc da CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpcd db CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpct tail CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* isolate the latch nodes from the set-reset gates, whose input capacitance
+* depends on the held state
+xisn outn VSS VSS VDDA VDDA setb sky130_fd_sc_hd__buf_1
+xisp outp VSS VSS VDDA VDDA resetb sky130_fd_sc_hd__buf_1
+
+* NAND set-reset latch, EN low forces qbi high and so Q low
+xsrq setb qbi VDDA VSS VSS VDDA VDDA qi sky130_fd_sc_hd__nand3_1
+xsrqb resetb qi EN VSS VSS VDDA VDDA qbi sky130_fd_sc_hd__nand3_1
+
+* output buffers for the DAC switch gates and DOUT
+xbq qi VSS VSS VDDA VDDA Q sky130_fd_sc_hd__buf_4
+xbqb qbi VSS VSS VDDA VDDA QB sky130_fd_sc_hd__buf_4
+
+* estimated wire load
+cwq Q VSS 5f
+cwqb QB VSS 5f
+.ends irisum_comp
