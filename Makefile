@@ -11,7 +11,8 @@ all: netlist test
 
 # Synthesise the wake-up logic and write its kit-cell netlist
 netlist:
-	$(MAKE) -C flow netlist
+	TMPDIR=/tmp yosys -q -c flow/wake_synth.tcl
+	tclsh flow/wake_spice.tcl build/wake/irisum_wake.json spice/irisum_wake.spice
 
 # Rebuild the committed netlist and fail if it differs
 rebuilt: netlist
@@ -23,7 +24,7 @@ test:
 
 # Self-checking RTL bench of the wake-up logic
 rtl:
-	$(MAKE) -C flow rtl
+	$(MAKE) -C tests/rtl wake wake_gl
 
 # One bench at one corner while designing
 sim:

@@ -66,6 +66,14 @@ while k < 10
   if dec ne expect[k]
     let wrong = wrong + 1
   end
+
+* check the decision is still held at the end of the clock-low half
+  let th = te + 1.9e-6
+  let qh = -1
+  meas tran qh find v(q) at=$&th
+  if (qh gt half) ne dec
+    let wrong = wrong + 1
+  end
   echo "decision $&k = $&dec"
   if k gt 0
     if expect[k] ne expect[k-1]

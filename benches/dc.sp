@@ -46,12 +46,19 @@ cready ready 0 20f
 vfs fs 0 {vrefp - vrefn}
 vdiff_probe vdiff 0 {vdiff}
 
+* Gear, because trapezoidal ringing after a comparator decision flipped the
+* latch in simulation. reltol is loosened to 1e-3 for CPU time, because the
+* bitstream depends only on the state settled at the end of each phase, but
+* trtol stays at 1: with a looser truncation error the kit flip-flops of the
+* wake-up logic missed clock edges.
+.option method=gear reltol=1e-3 trtol=1
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(dout) v(ready) v(vdda) v(vddd) v(fs) v(vdiff) i(vdda) i(vddd) i(vrefp_src) i(vrefn_src) i(vcm_src)
-tran 2n $&tstop
+tran 100n $&tstop
 
 * supply power while converting
 let half = 0.5 * v(vdda)[0]

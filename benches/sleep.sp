@@ -38,10 +38,15 @@ cdout dout 0 20f
 xffr ready clk 0 0 vddd vddd qr sky130_fd_sc_hd__dfxtp_1
 cready ready 0 20f
 
+* Gear, because trapezoidal ringing after a comparator decision flips the
+* latch in simulation. trtol=1, because with a looser truncation error the
+* kit flip-flops of the wake-up logic missed clock edges.
+.option method=gear reltol=1e-3 trtol=1
+
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-tran 2n $&tstop
+tran 50n $&tstop
 
 * average over whole clock cycles from tavg0
 let tavg1 = tavg0 + 10 * 1953.125e-9

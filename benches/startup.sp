@@ -1,25 +1,33 @@
 Irisum bias start-up
 
+* Each bias output feeds its OTA, held in reset with the phases stopped as
+* during the wake-up's BIAS state. The OTAs draw from the supply ahead of the
+* current meter, so idd_ua is the bias block's own.
+vcm_src cm_src 0 {vcm}
+rcm cm_src vcm 100
+
 * case 1: full supply, enable rises at 5 us
 va1 vdda1 0 {vdd}
 vm1 vdda1 vdut1 0
 vin1 a1 0 pulse(0 {vdd} 5u 1n 1n 1 2)
 xbuf1 a1 0 0 vdda1 vdda1 en1 sky130_fd_sc_hd__buf_2
+xbufr1 vdda1 0 0 vdda1 vdda1 rst1 sky130_fd_sc_hd__buf_2
 xdut1 vdut1 0 en1 ib1a ib2a irisum_bias
 vib1a ib1a d1a 0
 vib2a ib2a d2a 0
-xload1a d1a d1a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload2a d2a d2a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload1a vdda1 0 vcm vcm o1pa o1na vcm d1a en1 rst1 0 vdda1 0 vdda1 irisum_ota1
+xload2a vdda1 0 vcm vcm o2pa o2na vcm d2a en1 rst1 0 vdda1 0 vdda1 irisum_ota2
 
 * case 2: supply ramps from 0 at 1 us to vdd at 11 us, enable high throughout
 va2 vdda2 0 pwl(0 0 1u 0 11u {vdd})
 vm2 vdda2 vdut2 0
 xbuf2 vdda2 0 0 vdda2 vdda2 en2 sky130_fd_sc_hd__buf_2
+xbufr2 vdda2 0 0 vdda2 vdda2 rst2 sky130_fd_sc_hd__buf_2
 xdut2 vdut2 0 en2 ib1b ib2b irisum_bias
 vib1b ib1b d1b 0
 vib2b ib2b d2b 0
-xload1b d1b d1b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload2b d2b d2b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload1b vdda2 0 vcm vcm o1pb o1nb vcm d1b en2 rst2 0 vdda2 0 vdda2 irisum_ota1
+xload2b vdda2 0 vcm vcm o2pb o2nb vcm d2b en2 rst2 0 vdda2 0 vdda2 irisum_ota2
 
 * Gear, because the trapezoidal rule left a slow drift of several percent in the
 * measured branch currents with every node voltage settled.

@@ -57,13 +57,18 @@ cready_b ready_b 0 20f
 
 .include $ROOT/spice/irisum_mod.spice
 
+* Gear, because trapezoidal ringing after a comparator decision flips the
+* latch in simulation. trtol=1, because with a looser truncation error the
+* kit flip-flops of the wake-up logic missed clock edges.
+.option method=gear reltol=1e-3 trtol=1
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdda_a) v(vcm) v(clk_a) v(enable_a) v(ready_a) v(xa.int_rst) v(xa.ib1) v(xa.x1p) v(xa.x1n)
-save v(vdda_b) v(clk_b) v(reset_b) v(ready_b) v(xb.int_rst) v(xb.ib1) v(xb.x1p) v(xb.x1n)
-tran 2n $&tstop
-wrdata wake.txt v(vdda_a) v(vcm) v(clk_a) v(enable_a) v(ready_a) v(xa.int_rst) v(xa.ib1) v(xa.x1p) v(xa.x1n) v(vdda_b) v(clk_b) v(reset_b) v(ready_b) v(xb.int_rst) v(xb.ib1) v(xb.x1p) v(xb.x1n)
+save v(vdda_a) v(vcm) v(clk_a) v(enable_a) v(ready_a) v(xa.int_rst) v(xa.xbias.vp) v(xa.x1p) v(xa.x1n)
+save v(vdda_b) v(clk_b) v(reset_b) v(ready_b) v(xb.int_rst) v(xb.xbias.vp) v(xb.x1p) v(xb.x1n)
+tran 20n $&tstop
+wrdata wake.txt v(vdda_a) v(vcm) v(clk_a) v(enable_a) v(ready_a) v(xa.int_rst) v(xa.xbias.vp) v(xa.x1p) v(xa.x1n) v(vdda_b) v(clk_b) v(reset_b) v(ready_b) v(xb.int_rst) v(xb.xbias.vp) v(xb.x1p) v(xb.x1n)
 .endc
 .end

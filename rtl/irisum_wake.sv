@@ -93,7 +93,9 @@ module irisum_wake (
   assign CLK_EN  = clk_en_q;
   assign INT_RST = int_rst_q;
 
-  // Drop READY combinationally so that it falls ahead of CLK_EN and INT_RST
-  assign READY = ready_q & awake;
+  // Drop READY combinationally so that it falls ahead of CLK_EN and INT_RST.
+  // ready_q and int_rst_q change on the same edge, so READY also waits for
+  // int_rst_q to fall, which keeps it behind the integrator reset release.
+  assign READY = ready_q & awake & ~int_rst_q;
 
 endmodule

@@ -77,11 +77,12 @@ def bitstream_mean(bits):
     return 2.0 * bits.sum() / len(bits) - 1.0
 
 
-def clk_to_dout(time, clk, dout, threshold):
-    """Slowest and fastest DOUT transition, each from the CLK rise before it."""
+def clk_to_dout(time, clk, dout, threshold, start=0.0):
+    """Slowest and fastest DOUT transition after start, each from the CLK rise before it."""
     edges = crossings(time, clk, threshold)
     changes = np.sort(np.concatenate([crossings(time, dout, threshold, True),
                                       crossings(time, dout, threshold, False)]))
+    changes = changes[changes > start]
     delays = []
     for change in changes:
         earlier = edges[edges < change]
@@ -129,12 +130,14 @@ def measure_dc(waves, cycles=256):
     threshold = vdd / 2
     full_scale = column(waves, "v(fs)")[-1]
     vdiff = column(waves, "v(vdiff)")[-1]
-    bits, _ = bitstream(time, column(waves, "v(clk)"), column(waves, "v(dout)"),
-                        column(waves, "v(ready)"), threshold, cycles)
+    bits, edges = bitstream(time, column(waves, "v(clk)"), column(waves, "v(dout)"),
+                            column(waves, "v(ready)"), threshold, cycles)
     mean = bitstream_mean(bits)
     u = vdiff / full_scale
+
+    # time only the transitions that the receiver captures, after the first counted edge
     slowest, fastest = clk_to_dout(time, column(waves, "v(clk)"), column(waves, "v(dout)"),
-                                   threshold)
+                                   threshold, start=edges[0])
     return {
         "mean": mean,
         "ones": int(bits.sum()),
@@ -162,7 +165,7 @@ def last_entry(times, values, tolerance):
     return times[outside[-1] + 1]
 
 
-def wake_case(waves, suffix, start_name, rising_start, bias_tolerance=1e-3, cm_tolerance=20e-3):
+def wake_case(waves, suffix, start_name, rising_start, bias_tolerance=0.5e-3, cm_tolerance=20e-3):
     """Ready time and ready-order margin of one wake-up case."""
     time = column(waves, "time")
     vdd = column(waves, f"v(vdda_{suffix})")[-1]
@@ -178,7 +181,8 @@ def wake_case(waves, suffix, start_name, rising_start, bias_tolerance=1e-3, cm_t
     reset_release = crossings(time, column(waves, f"v(x{suffix}.int_rst)"), threshold, rising=False)
     if len(reset_release) == 0:
         raise MeasureError(f"int_rst of case {suffix} never falls")
-    bias = column(waves, f"v(x{suffix}.ib1)")
+    # the mirror gate of the bias block, in weak inversion 0.5 mV is about 1.4% of current
+    bias = column(waves, f"v(x{suffix}.xbias.vp)")
     bias_time = start + settle_time(time, bias, bias[-1], bias_tolerance, start)
     common = 0.5 * (column(waves, f"v(x{suffix}.x1p)") + column(waves, f"v(x{suffix}.x1n)"))
     common = common - column(waves, "v(vcm)")

@@ -117,6 +117,18 @@ def test_clk_to_dout_picks_slowest_and_fastest():
         assert fastest == pytest.approx(20e-9, abs=2e-9)
 
 
+def test_clk_to_dout_ignores_changes_before_start():
+    time = np.arange(0, 6 * PERIOD, 1e-9)
+    clk = square(time, PERIOD)
+    dout = np.zeros_like(time)
+    dout[time > PERIOD + 900e-9] = VDD
+    dout[time > 3 * PERIOD + 150e-9] = 0.0
+    dout[time > 4 * PERIOD + 40e-9] = VDD
+    slowest, fastest = measure.clk_to_dout(time, clk, dout, VDD / 2, start=2 * PERIOD)
+    assert slowest == pytest.approx(150e-9, abs=2e-9)
+    assert fastest == pytest.approx(40e-9, abs=2e-9)
+
+
 def test_settle_time_of_exponential():
     time = np.linspace(0, 10e-6, 10001)
     signal = 1.0 - np.exp(-time / 1e-6)

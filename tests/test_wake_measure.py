@@ -22,7 +22,7 @@ def case(time, suffix, start, reset_release, ready, bias_tau=1e-6, cm_bump_at=No
         f"v(clk_{suffix})": clock(time),
         f"v(ready_{suffix})": step(time, ready),
         f"v(x{suffix}.int_rst)": step(time, reset_release, rising=False),
-        f"v(x{suffix}.ib1)": np.where(time > start, 0.6 * (1 - np.exp(-(time - start) / bias_tau)), 0.0),
+        f"v(x{suffix}.xbias.vp)": np.where(time > start, 0.6 * (1 - np.exp(-(time - start) / bias_tau)), 0.0),
     }
     common = np.zeros_like(time)
     if cm_bump_at is not None:
@@ -50,10 +50,10 @@ def test_ready_time_from_enable_and_from_reset():
     assert figures["ready_us"] == pytest.approx(17.0, abs=0.01)
 
 
-def test_bias_settling_to_one_millivolt():
+def test_bias_settling_to_half_a_millivolt():
     figures = measure.measure_wake(wake_waves())
-    # 0.6 V exp(-t / 1 us) falls below 1 mV after 6.4 us
-    assert figures["bias_a_us"] == pytest.approx(6.397, abs=0.01)
+    # 0.6 V exp(-t / 1 us) falls below 0.5 mV after 7.09 us
+    assert figures["bias_a_us"] == pytest.approx(7.09, abs=0.01)
 
 
 def test_margin_is_from_last_settling_event():

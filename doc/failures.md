@@ -1,0 +1,103 @@
+# Design failures
+
+Each note gives what failed, why, and what was changed. Figures come from schematic simulations at the corner named.
+
+## Whole modulator
+
+### Comparator decision lost at the end of phase 1
+
+In the first whole-circuit run at tt, DOUT changed about 981 ns after CLK rose in 60 of 256 cycles, just after the comparator clock fell, and D held the wrong value through phase 2. The bitstream still had the right 256-cycle mean at -0.5 FS, but x2 swung to -1.37 V and the pattern was irregular. Two things combined. The StrongARM's output precharge and its tail were driven from the same clock, so for a moment at the end of phase 1 the rising low output could turn the latch over while the tail still conducted. The trapezoidal rule, with the steps of up to 100 ns that the run needs, also rang on the latched nodes and flipped the latch a nanosecond after a correct decision.
+
+Fix: the output precharge of irisum_comp now follows the clock through two long-channel inverters (about 1 ns), so the tail is off before the outputs rise. The whole-circuit benches integrate with Gear, which damps the ringing. With both, every DOUT change after READY falls 16 to 29 ns after CLK rises in a 70 us run at tt.
+
+### Whole-circuit run too slow
+
+The dc bench with a 2 ns output step and reltol 1e-4 had not finished 266 cycles after 20 minutes at tt. Most of the time went into device evaluation of about 700 transistors, a third of them in the wake-up logic's kit cells, at five Newton iterations a step. The dc bench now uses a 100 ns output step, reltol 1e-3 and a loosened truncation tolerance, which the bitstream allows because it depends only on the state settled at the end of each phase. The block benches that measure small charges (cte, offset) keep reltol 1e-4.
+
+## OTA1 and OTA2
+
+### Transmission gates near VCM at ss_cold
+
+A standard-threshold transmission gate of 1/0.15 um passing 0.9 V measures about 400 kohm at ss_cold (1.62 V, -20 C), because both devices are barely above threshold there. In series with Ci it put a pole below the crossover and dropped OTA1's differential phase margin to 30 degrees in the loop bench. Every switch that passes VCM or an output is a low-threshold device (nfet_01v8_lvt and pfet_01v8_lvt, L 0.35 um or more), about 18 kohm at 1/0.35 um. The integrators' switches at S and at VCM need the same treatment.
+
+### Floating summing node in the loop bench
+
+S has no DC path in the integrating phase, so the operating point left it near 0.07 V. The step then forward-biased the switch junctions at S and lost 2.7% of the transferred charge at ff_hot. A 100 Gohm resistor from S to VCM now sets its DC level. The loop bench must give every capacitive node a DC level near its real one.
+
+### Common-mode DC closure lost to leakage
+
+The bench first held the CMFB control node through 1 Gohm, and at ff_hot the leakage of the open switches at that node won, leaving the output common mode 22 mV high. The closure is now 20 Mohm for OTA1 and 40 Mohm for OTA2, close to the refresh capacitors' average conductance at 512 kHz.
+
+### Systematic common-mode offset from the bias mirrors
+
+The first bias used a plain NMOS diode at about 0.55 V and a plain PMOS diode at about 1 V, while the sinks and top sources work at about 0.18 V. The current errors moved the CMFB operating point away from vbn by up to 9 mV, so the output common mode sat up to 12 mV off and the supply current rose to 13.3 uA. IB now flows through RN and a cascode into MB0, and the PMOS branch is cascoded the same way, so every mirror input works at the drain voltage of the devices it sets. The offset is within 3 mV at all three corners.
+
+### Switch kicks on vbn
+
+The refresh capacitors are charged to vbn, and the phase edges kicked vbn by up to 12 mV, which moved the tail current and the output common mode. A MIM capacitor on vbn (0.5 pF in OTA1, 0.25 pF in OTA2) holds the kicks to a few millivolts.
+
+### Bias resistor length
+
+res_high_po measures about 325 ohm per square (about 1 kohm per um at w = 0.35 um), not 2 kohm per square. The cascode bias resistors are therefore 340 to 600 um long. If the area matters, the cascode bias can move to long-channel diodes, at the cost of worse tracking across corners.
+
+## Bias generator and comparator
+
+### Bias stuck at a few nA on a slow supply ramp at ff_hot
+
+On a 1 ms supply ramp with EN high, irisum_bias stayed at 10 to 70 pA at ff_hot. The start-up node (kick) had leaked up to within 0.4 V of VDDA, and the injector no longer fed vn. A second stuck state also exists: vp low but the cascode bias vpc near VDDA, so the cascodes pass almost nothing, while an uncascoded mirror copy (the first restorer) already saw vp low and ended the kick.
+
+Fix: the restorer is now a cascoded, long (l=16) mirror copy, so it ends the kick only when current flows through the cascodes. A wide off-state NMOS keeper (w=10) holds kick low against PMOS leakage at hot, and the restorer outweighs it by about 100 times once the bias runs. The sleep clamps and the enable inverter use l=0.5, because at l=0.15 each leaked about 8 nA into vp or kick at ff_hot. The 1 ms ramp now starts at tt, ss_cold and ff_hot. The bench itself ramps in 10 us.
+
+### Trapezoidal drift in the start-up bench
+
+With the default trapezoidal rule, the IB1 current read through a 0 V source drifted by 5 to 10% over tens of microseconds while every node voltage stayed constant, and it stepped when another part of the deck changed its time step. The operating point gave 0.4835 uA. The start-up bench uses `.option method=gear`, which agrees with the operating point.
+
+### Comparator 1 mV decisions wrong at ff_hot
+
+At ff_hot the StrongARM settles a 1 mV input within about 100 ps of the CLK edge, while the kickback moves each input by 2 to 5 mV through the bench's 4 kohm and 50 fF. With a 2 ns maximum time step, three of ten 1 mV decisions came out wrong, and they changed when the step changed. With a 0.02 ns or a 0.1 ns step under Gear every decision was right. The comp bench holds the step to 0.1 ns, which costs about 100 s of CPU time.
+
+A floating tail also holds the larger input of the last cycle less a threshold (1.08 V after a 1.2 V input against 0.66 V after a 1 mV input). The tail is now precharged to VDDA with the other internal nodes, so every evaluation starts from the same state.
+
+### Comparator latch nodes loaded by state-dependent gates
+
+The set-reset NAND gates were first driven directly from the latch nodes. Each NAND input capacitance depends on the held state, so at tt every 1 mV decision repeated the held state. A kit buf_1 on each latch node now isolates the latch, and all ten decisions are right at every corner. That run used the 2 ns step, so part of that failure may have been numerical as well.
+
+### res_high_po sheet resistance
+
+res_high_po measures about 345 ohm per square at w=0.35 (69 kohm for l=70), not 2 kohm per square. The 280 kohm degeneration of the bias is 279 um of 0.35 um poly in six segments.
+
+## Wake-up logic and clock generator
+
+### RTL testbench
+
+**READY time check failed by 5 ns.** READY rises on edge 8, which is 8 periods less the time from edge 0 to ENABLE, so 15.605 us in the testbench against a limit written as 15.6 us. The limit is now 8 clock periods (15.625 us), because 15.6 us is the rounded figure.
+
+**An enum state could not be set from the testbench.** Icarus refused the assignment to an enum-typed register without a cast, and a cast to a type declared inside the module is not a constant expression. The state codes are now plain 2-bit localparams.
+
+**A broken design hung the testbench.** With ENABLE no longer clearing the block, the wait for READY never returned. A watchdog now ends the run with a failure, and the READY wait is bounded to two periods.
+
+**Gate-level run failed 1 ns after ENABLE fell.** The kit's unit-delay models take two gate delays to clear the outputs. The immediate checks now sample 5 ns after the input changes.
+
+### Synthesis and netlist
+
+**`check -assert` reported undriven outputs.** Yosys did not know the directions of the kit cells. The Liberty file is now read with `read_liberty -lib` before the design.
+
+**A tie cell appeared in the netlist.** The first synchroniser flop had a constant 1 on D, which `hilomap` mapped to `sky130_fd_sc_hd__conb_1`, a cell built from resistors in the kit netlist. The flop now samples ENABLE, which is high whenever the flop is out of reset.
+
+### SPICE benches
+
+**Control-block syntax.** `<` and `>` in a `let` line are taken as redirection, so `lt` and `gt` are used. Deck parameters such as `vddd` are not visible in the control block, so the supply is measured with `meas ... find`. `tran` and `meas` inside the control block take numbers, not `{expressions}`.
+
+**Measurements caught the supply ramp.** The first INT_RST and RESET rising edges happen while VDDD ramps. Those measurements now start after 20 us or 40 us with `td=`.
+
+**Two runs of one bench collided.** `signoff sim` refuses a second run into the same folder, so parallel corners need `--out`.
+
+### Clock generator
+
+**Phase 2 was high at power-up.** The EN resampling flop has no reset and came up set, so phase 2 stayed high until the first falling CLK edge. In the product RESET holds EN low while the supplies ramp and the first falling edge clears the flop. The bench counts phases from CLK edge 2. The phases can be static high until that first edge, which is open if the clock starts late.
+
+**Non-overlap too long at ss_cold.** The first cut used L = 6 um inverters for the non-overlap delay and L = 4 um for the early-phase delay, giving 55.6 ns non-overlap and 23.6 ns lead at ss_cold. The long-channel delay spreads about 2.3 times from ff_hot to ss_cold, so L is now 4 um and 2.5 um (12.2 ns to 28.0 ns non-overlap, 4.2 ns to 9.5 ns lead).
+
+**CMP rose before P1.** CMP was driven from the node inside the P1 driver and, with its 20 fF load, reached mid-supply 1.6 ns ahead of P1 at ss_cold. CMP is now buffered from P1 and follows it by 0.2 ns to 1.2 ns.
+
+**VDDA current is over budget because of the load.** Eight 150 fF phase loads and the 20 fF comparator clock take 1.12 uA at 1.8 V and 512 kHz by themselves. The block's own share is about 0.22 uA at tt, but the total is 1.34 uA. This is still open.
