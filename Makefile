@@ -34,6 +34,10 @@ sim:
 signoff:
 	signoff run $(CONFIG)
 
+# 6000 cycles of irisum_int1 at ff_hot, G's common mode every 500 cycles (about 2 h)
+g-drift:
+	signoff sim $(CONFIG) g_drift --corner ff_hot --out build/g_drift | tee build/g_drift.log
+
 lock:
 	signoff lock
 

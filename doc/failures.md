@@ -8,11 +8,19 @@ Each note gives what failed, why, and what was changed. Figures come from schema
 
 In the first whole-circuit run at tt, DOUT changed about 981 ns after CLK rose in 60 of 256 cycles, just after the comparator clock fell, and D held the wrong value through phase 2. The bitstream still had the right 256-cycle mean at -0.5 FS, but x2 swung to -1.37 V and the pattern was irregular. Two things combined. The StrongARM's output precharge and its tail were driven from the same clock, so for a moment at the end of phase 1 the rising low output could turn the latch over while the tail still conducted. The trapezoidal rule, with the steps of up to 100 ns that the run needs, also rang on the latched nodes and flipped the latch a nanosecond after a correct decision.
 
-Fix: the output precharge of irisum_comp now follows the clock through two long-channel inverters (about 1 ns), so the tail is off before the outputs rise. The whole-circuit benches integrate with Gear, which damps the ringing. With both, every DOUT change after READY falls 16 to 29 ns after CLK rises in a 70 us run at tt.
+Fix: the output precharge of irisum_comp now follows the clock through two long-channel inverters (about 1 ns), so the tail is off before the outputs rise. The whole-circuit benches integrate with Gear, which damps the ringing. With both, every D change after READY came 16 to 40 ns after CLK rose in 70 us runs of the whole circuit at tt, ss_cold and ff_hot.
+
+### Kit flip-flops missed clock edges in simulation
+
+With reltol 1e-3 and the default truncation tolerance, the wake-up state machine stayed in BIAS for four cycles instead of two at tt, and READY came two cycles late at ff_hot, in the kit-cell netlist alone. With a truncation tolerance of 20, the dc bench gave a 40% FS error at ss_cold. The solver stepped over the fast internal transitions of the master latches. With trtol=1 under Gear, or reltol 1e-4 with the trapezoidal rule, the edge table is exact at tt, ss_cold and ff_hot, and the ss_cold run converts. The whole-circuit benches now use Gear with reltol 1e-3 and trtol=1.
+
+### READY rose 2 ps before the integrator reset released
+
+READY and INT_RST came from two flip-flops on the same CLK edge, and at ff_hot READY rose 2.3 ps before INT_RST fell, which failed ready_order. READY is now also gated by the INT_RST flip-flop (an and3b cell), so it rises one gate delay after the reset is released, still on edge 8.
 
 ### Whole-circuit run too slow
 
-The dc bench with a 2 ns output step and reltol 1e-4 had not finished 266 cycles after 20 minutes at tt. Most of the time went into device evaluation of about 700 transistors, a third of them in the wake-up logic's kit cells, at five Newton iterations a step. The dc bench now uses a 100 ns output step, reltol 1e-3 and a loosened truncation tolerance, which the bitstream allows because it depends only on the state settled at the end of each phase. The block benches that measure small charges (cte, offset) keep reltol 1e-4.
+The dc bench with a 2 ns output step and reltol 1e-4 had not finished 266 cycles after 20 minutes at tt. Most of the time went into device evaluation of about 700 transistors, a third of them in the wake-up logic's kit cells, at five Newton iterations a step. The dc bench now uses a 100 ns output step and reltol 1e-3, which the bitstream allows because it depends only on the state settled at the end of each phase. The truncation tolerance could not be loosened (see the flip-flop note above), so a dc run still takes about half an hour of one core, three times the plan's 10 minutes. The block benches that measure small charges (cte, offset) keep reltol 1e-4.
 
 ## OTA1 and OTA2
 
