@@ -36,7 +36,8 @@ signoff:
 
 # 6000 cycles of irisum_int1 at ff_hot, G's common mode every 500 cycles (about 2 h)
 g-drift:
-	signoff sim $(CONFIG) g_drift --corner ff_hot --out build/g_drift | tee build/g_drift.log
+	mkdir -p build
+	signoff sim $(CONFIG) g_drift --corner ff_hot --out build/g_drift > build/g_drift.log 2>&1; status=$$?; cat build/g_drift.log; exit $$status
 
 lock:
 	signoff lock

@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had only the
-specification, the plan and the locked rows. Each finding below was worked as
+The plan (Irisum architecture) was reviewed before design work by reviewers
+who had only the specification, the plan and the locked rows. Each finding below was worked as
 a concrete failing case, the plan was corrected, and the fix is covered by the
 test or run named in the last column. A second reading of the plan added the
 cases C1 and C2.
@@ -47,7 +47,10 @@ cases C1 and C2.
        which restores G's common mode.
      - ``tests/test_cds_phase_table.py`` (G within 2 mV of VCM after 6000
        cycles with 256 pA). ``make g-drift`` runs irisum_int1 alone for
-       6000 cycles at ff_hot and records G's common mode.
+       6000 cycles at ff_hot and prints G's common mode every 500 cycles.
+       Its result is not recorded yet (``signoff/pending``). A shortened
+       run of the same deck on the schematic left G 1.9 mV from VCM 60
+       cycles after reset at ff_hot.
    * - R4
      - With phases stopped during BIAS, three SETTLE refreshes leave the
        switched-capacitor CMFB 0.44 V off at READY, and the mean at +0.8 FS

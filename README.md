@@ -114,7 +114,14 @@ Run the whole modulator at the typical corner, then every check:
     make sim BENCH=dc CORNER=tt      # signoff sim signoff/irisum.toml dc --corner tt
     make signoff                     # signoff run signoff/irisum.toml
 
-`bash .ci/run` does all of this from a clean clone. `make netlist` rebuilds
+`bash .ci/run` does all of this from a clean clone.
+
+The configuration also lists benches that no row names, which `signoff run`
+leaves out: comp (comparator decisions, resolution time and hold through
+phase 2), clkgen (non-overlap, early-phase lead, duty), wake_logic (the
+kit-cell wake-up netlist through its edge table) and g_drift (6000 cycles of
+irisum_int1 at ff_hot). Run one with `make sim BENCH=comp CORNER=ss_cold`,
+and the long one with `make g-drift`, which takes about two hours. `make netlist` rebuilds
 `spice/irisum_wake.spice` from `rtl/irisum_wake.sv`, and CI fails if the
 committed file differs.
 
@@ -132,7 +139,8 @@ cores each running one simulation, each bench took this long on one core:
 | sleep | 3 | 0.8 to 0.9 min |
 | startup, ota1_loop, ota2_loop, wake_rtl | 3, 3, 3, 1 | under 10 s |
 
-The dc run misses the plan's budget of 10 minutes of one core at ss_cold by
+The dc run misses the budget of 10 minutes of one core at ss_cold that
+Irisum architecture sets (Benches and rows) by
 a factor of 3.7, and the whole run takes about 250 core-minutes (37 minutes
 on 8 cores). The solver settings that it needs are explained in
 doc/failures.md. This stands in signoff/pending as cpu_budget.

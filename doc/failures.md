@@ -20,7 +20,7 @@ READY and INT_RST came from two flip-flops on the same CLK edge, and at ff_hot R
 
 ### Whole-circuit run too slow
 
-The dc bench with a 2 ns output step and reltol 1e-4 had not finished 266 cycles after 20 minutes at tt. Most of the time went into device evaluation of about 700 transistors, a third of them in the wake-up logic's kit cells, at five Newton iterations a step. The dc bench now uses a 100 ns output step and reltol 1e-3, which the bitstream allows because it depends only on the state settled at the end of each phase. The truncation tolerance could not be loosened (see the flip-flop note above), so a dc run still takes about half an hour of one core, three times the plan's 10 minutes. The block benches that measure small charges (cte, offset) keep reltol 1e-4.
+The dc bench with a 2 ns output step and reltol 1e-4 had not finished 266 cycles after 20 minutes at tt. Most of the time went into device evaluation of about 700 transistors, a third of them in the wake-up logic's kit cells, at five Newton iterations a step. The dc bench now uses a 100 ns output step and reltol 1e-3, which the bitstream allows because it depends only on the state settled at the end of each phase. The truncation tolerance could not be loosened (see the flip-flop note above), so a dc run still takes about half an hour of one core, three times the 10 minutes that Irisum architecture allows (Benches and rows). The block benches that measure small charges (cte, offset) keep reltol 1e-4.
 
 ## OTA1 and OTA2
 
