@@ -69,7 +69,8 @@ let worst = 0
 while index <= count
   let tsample = tedge8 + (500 * index - 0.5) * tclk
   meas tran gs find gcm at=$&tsample
-  echo "g_cm_mv_$&index = $&gs"
+  let gs_mv = 1e3 * gs
+  echo "g_cm_mv_$&index = $&gs_mv"
   if abs(gs) gt worst
     let worst = abs(gs)
   end

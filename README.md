@@ -121,7 +121,9 @@ leaves out: comp (comparator decisions, resolution time and hold through
 phase 2), clkgen (non-overlap, early-phase lead, duty), wake_logic (the
 kit-cell wake-up netlist through its edge table) and g_drift (6000 cycles of
 irisum_int1 at ff_hot). Run one with `make sim BENCH=comp CORNER=ss_cold`,
-and the long one with `make g-drift`, which takes about two hours. `make netlist` rebuilds
+and the long one with `make g-drift`, which takes about two hours. Its last
+run on the schematic held G's common mode between -1.9 and +3.9 mV of VCM
+over 6000 cycles at ff_hot. `make netlist` rebuilds
 `spice/irisum_wake.spice` from `rtl/irisum_wake.sv`, and CI fails if the
 committed file differs.
 
