@@ -60,7 +60,7 @@ meas tran t_ready when v(ready)=half rise=1
 let edge0 = 12 * per
 let bias_en_delay_ns = (t_bias - t_enable) * 1e9
 let clk_en_delay_ns = (t_clk_en - edge0 - 5 * per) * 1e9
-let int_rst_delay_ns = (t_int_rst - edge0 - 8 * per) * 1e9
+let int_rst_delay_ns = (t_int_rst - edge0 - 7 * per) * 1e9
 let ready_delay_ns = (t_ready - edge0 - 8 * per) * 1e9
 let ready_us = (t_ready - t_enable) * 1e6
 print bias_en_delay_ns clk_en_delay_ns int_rst_delay_ns ready_delay_ns ready_us

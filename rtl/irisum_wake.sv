@@ -85,7 +85,7 @@ module irisum_wake (
       state     <= state_next;
       count     <= count_next;
       clk_en_q  <= (state_next == SETTLE) || (state_next == RUN);
-      int_rst_q <= (state_next != RUN);
+      int_rst_q <= !(state_next == RUN || (state_next == SETTLE && count_next == SETTLE_LAST));
       ready_q   <= (state_next == RUN);
     end
   end
@@ -93,9 +93,9 @@ module irisum_wake (
   assign CLK_EN  = clk_en_q;
   assign INT_RST = int_rst_q;
 
-  // Drop READY combinationally so that it falls ahead of CLK_EN and INT_RST.
-  // ready_q and int_rst_q change on the same edge, so READY also waits for
-  // int_rst_q to fall, which keeps it behind the integrator reset release.
-  assign READY = ready_q & awake & ~int_rst_q;
+  // Release the integrators one cycle before READY, in the last SETTLE cycle,
+  // so READY follows the release by a clock period rather than a gate delay.
+  // READY drops combinationally, ahead of CLK_EN and INT_RST.
+  assign READY = ready_q & awake;
 
 endmodule

@@ -12,6 +12,7 @@ module irisum_wake_tb;
   localparam logic [3:0] ASLEEP = 4'b1010;
   localparam logic [3:0] BIASED = 4'b1010;
   localparam logic [3:0] SETTLE = 4'b1110;
+  localparam logic [3:0] RELEASED = 4'b1100;
   localparam logic [3:0] RUN    = 4'b1101;
 
   logic CLK = 1'b0;
@@ -89,7 +90,8 @@ module irisum_wake_tb;
   function automatic logic [3:0] pattern_after(input integer edge_index);
     if (edge_index < 3)      return ASLEEP;
     else if (edge_index < 5) return BIASED;
-    else if (edge_index < 8) return SETTLE;
+    else if (edge_index < 7) return SETTLE;
+    else if (edge_index < 8) return RELEASED;
     else                     return RUN;
   endfunction
 
