@@ -1,15 +1,30 @@
 Irisum asleep, supply current and parked integrators
 
+* Three copies, each on its own supplies, and the worst of them is printed.
+* Copy a has ENABLE low from reset with CLK running. Copies b and c convert,
+* ENABLE falls in RUN, and CLK then stops high (b) or low (c), as a power
+* controller does between readings.
+
 .param tclk=1953.125n
-.param tstop=40u
-.param tavg0=20u
+.param tstart=2u
+.param tfall={tstart + 10*tclk + 0.3*tclk}
+.param tstop_high={tstart + 11*tclk + 0.25*tclk}
+.param tstop_low={tstart + 11*tclk + 0.75*tclk}
+.param tavg0=32u
+.param tstop=52u
 .csparam tstop={tstop}
 .csparam tavg0={tavg0}
+.csparam tclk={tclk}
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* Supplies, one pair for each copy
+vdda_a vdda_a 0 {vdd}
+vddd_a vddd_a 0 {vddd}
+vdda_b vdda_b 0 {vdd}
+vddd_b vddd_b 0 {vddd}
+vdda_c vdda_c 0 {vdd}
+vddd_c vddd_c 0 {vddd}
 
-* References and common mode through 100 ohm
+* References and common mode through 100 ohm, shared
 vrefp_src refp_src 0 {vrefp}
 rrefp refp_src vrefp 100
 vrefn_src refn_src 0 {vrefn}
@@ -23,20 +38,45 @@ rinp inp_src vinp 10k
 vinn_src inn_src 0 {vcm - 0.4*(vrefp - vrefn)}
 rinn inn_src vinn 10k
 
-* CLK running, RESET pulsed once, ENABLE low
-vclk_src clk_src 0 pulse(0 {vddd} 2u 1n 1n {tclk/2 - 1n} {tclk})
-xbclk clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
-ven_src en_src 0 0
-xben en_src 0 0 vddd vddd enable sky130_fd_sc_hd__buf_2
+* CLK, and its copies stopped high and low after ENABLE falls
+vclk_src clk_src 0 pulse(0 {vddd} {tstart} 1n 1n {tclk/2 - 1n} {tclk})
+bclk_high clk_high_src 0 v = max(v(clk_src), {vddd} * u(time - {tstop_high}))
+bclk_low clk_low_src 0 v = v(clk_src) * (1 - u(time - {tstop_low}))
 vrst_src rst_src 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
-xbrst rst_src 0 0 vddd vddd reset sky130_fd_sc_hd__buf_2
+ven_off en_off_src 0 0
+ven_run en_run_src 0 pwl(0 0 {tstart + 50n} 0 {tstart + 51n} {vddd} {tfall} {vddd} {tfall + 1n} 0)
 
-xdut vdda vddd 0 vinp vinn vrefp vrefn vcm clk enable reset dout ready irisum_mod
+* Copy a: ENABLE low, CLK running
+xbclk_a clk_src 0 0 vddd_a vddd_a clk_a sky130_fd_sc_hd__buf_2
+xben_a en_off_src 0 0 vddd_a vddd_a enable_a sky130_fd_sc_hd__buf_2
+xbrst_a rst_src 0 0 vddd_a vddd_a reset_a sky130_fd_sc_hd__buf_2
+xa vdda_a vddd_a 0 vinp vinn vrefp vrefn vcm clk_a enable_a reset_a dout_a ready_a irisum_mod
+xffd_a dout_a clk_a 0 0 vddd_a vddd_a qd_a sky130_fd_sc_hd__dfxtp_1
+cdout_a dout_a 0 20f
+xffr_a ready_a clk_a 0 0 vddd_a vddd_a qr_a sky130_fd_sc_hd__dfxtp_1
+cready_a ready_a 0 20f
+
+* Copy b: ENABLE falls in RUN, CLK stops high
+xbclk_b clk_high_src 0 0 vddd_b vddd_b clk_b sky130_fd_sc_hd__buf_2
+xben_b en_run_src 0 0 vddd_b vddd_b enable_b sky130_fd_sc_hd__buf_2
+xbrst_b rst_src 0 0 vddd_b vddd_b reset_b sky130_fd_sc_hd__buf_2
+xb vdda_b vddd_b 0 vinp vinn vrefp vrefn vcm clk_b enable_b reset_b dout_b ready_b irisum_mod
+xffd_b dout_b clk_b 0 0 vddd_b vddd_b qd_b sky130_fd_sc_hd__dfxtp_1
+cdout_b dout_b 0 20f
+xffr_b ready_b clk_b 0 0 vddd_b vddd_b qr_b sky130_fd_sc_hd__dfxtp_1
+cready_b ready_b 0 20f
+
+* Copy c: ENABLE falls in RUN, CLK stops low
+xbclk_c clk_low_src 0 0 vddd_c vddd_c clk_c sky130_fd_sc_hd__buf_2
+xben_c en_run_src 0 0 vddd_c vddd_c enable_c sky130_fd_sc_hd__buf_2
+xbrst_c rst_src 0 0 vddd_c vddd_c reset_c sky130_fd_sc_hd__buf_2
+xc vdda_c vddd_c 0 vinp vinn vrefp vrefn vcm clk_c enable_c reset_c dout_c ready_c irisum_mod
+xffd_c dout_c clk_c 0 0 vddd_c vddd_c qd_c sky130_fd_sc_hd__dfxtp_1
+cdout_c dout_c 0 20f
+xffr_c ready_c clk_c 0 0 vddd_c vddd_c qr_c sky130_fd_sc_hd__dfxtp_1
+cready_c ready_c 0 20f
+
 .include $ROOT/spice/irisum_mod.spice
-xffd dout clk 0 0 vddd vddd qd sky130_fd_sc_hd__dfxtp_1
-cdout dout 0 20f
-xffr ready clk 0 0 vddd vddd qr sky130_fd_sc_hd__dfxtp_1
-cready ready 0 20f
 
 * Gear, because trapezoidal ringing after a comparator decision flips the
 * latch in simulation. trtol=1, because with a looser truncation error the
@@ -45,31 +85,61 @@ cready ready 0 20f
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+save v(vdda_a) i(vdda_a) i(vdda_b) i(vdda_c) i(vddd_a) i(vddd_b) i(vddd_c) v(vcm) v(ready_b) v(ready_c)
+save v(xa.x1p) v(xa.x1n) v(xa.x2p) v(xa.x2n) v(xb.x1p) v(xb.x1n) v(xb.x2p) v(xb.x2n)
+save v(xc.x1p) v(xc.x1n) v(xc.x2p) v(xc.x2n)
+save v(xb.p1) v(xb.p2) v(xc.p1) v(xc.p2)
 tran 50n $&tstop
 
-* average over whole clock cycles from tavg0
-let tavg1 = tavg0 + 10 * 1953.125e-9
-meas tran idda avg i(vdda) from=$&tavg0 to=$&tavg1
-meas tran iddd avg i(vddd) from=$&tavg0 to=$&tavg1
-let idda_ua = -1e6 * idda
-let iddd_na = -1e9 * iddd
+* copies b and c must have converted before ENABLE fell
+meas tran ready_b_max max v(ready_b) from=0 to=$&tavg0
+meas tran ready_c_max max v(ready_c) from=0 to=$&tavg0
+let half = 0.5 * v(vdda_a)[0]
+let converted = (ready_b_max gt half) and (ready_c_max gt half)
 
-* largest distance of an integrator output from VCM
-let e1p = abs(v(xdut.x1p) - v(vcm))
-let e1n = abs(v(xdut.x1n) - v(vcm))
-let e2p = abs(v(xdut.x2p) - v(vcm))
-let e2n = abs(v(xdut.x2n) - v(vcm))
-meas tran d1p max e1p from=$&tavg0 to=$&tavg1
-meas tran d1n max e1n from=$&tavg0 to=$&tavg1
-meas tran d2p max e2p from=$&tavg0 to=$&tavg1
-meas tran d2n max e2n from=$&tavg0 to=$&tavg1
-let distances = vector(4)
-let distances[0] = d1p
-let distances[1] = d1n
-let distances[2] = d2p
-let distances[3] = d2n
-let park_mv = 1e3 * vecmax(distances)
-print idda_ua iddd_na park_mv
+* average over whole clock cycles from tavg0
+let tavg1 = tavg0 + 10 * tclk
+meas tran idda_a avg i(vdda_a) from=$&tavg0 to=$&tavg1
+meas tran idda_b avg i(vdda_b) from=$&tavg0 to=$&tavg1
+meas tran idda_c avg i(vdda_c) from=$&tavg0 to=$&tavg1
+meas tran iddd_a avg i(vddd_a) from=$&tavg0 to=$&tavg1
+meas tran iddd_b avg i(vddd_b) from=$&tavg0 to=$&tavg1
+meas tran iddd_c avg i(vddd_c) from=$&tavg0 to=$&tavg1
+let idda_a_ua = -1e6 * idda_a
+let idda_b_ua = -1e6 * idda_b
+let idda_c_ua = -1e6 * idda_c
+let iddd_a_na = -1e9 * iddd_a
+let iddd_b_na = -1e9 * iddd_b
+let iddd_c_na = -1e9 * iddd_c
+
+* phases left high in sleep
+meas tran p1_b max v(xb.p1) from=$&tavg0 to=$&tavg1
+meas tran p2_b max v(xb.p2) from=$&tavg0 to=$&tavg1
+meas tran p1_c max v(xc.p1) from=$&tavg0 to=$&tavg1
+meas tran p2_c max v(xc.p2) from=$&tavg0 to=$&tavg1
+let phase_high_v = max(max(p1_b, p2_b), max(p1_c, p2_c))
+
+* largest distance of an integrator output from VCM, each copy
+let ea = max(max(abs(v(xa.x1p) - v(vcm)), abs(v(xa.x1n) - v(vcm))), max(abs(v(xa.x2p) - v(vcm)), abs(v(xa.x2n) - v(vcm))))
+let eb = max(max(abs(v(xb.x1p) - v(vcm)), abs(v(xb.x1n) - v(vcm))), max(abs(v(xb.x2p) - v(vcm)), abs(v(xb.x2n) - v(vcm))))
+let ec = max(max(abs(v(xc.x1p) - v(vcm)), abs(v(xc.x1n) - v(vcm))), max(abs(v(xc.x2p) - v(vcm)), abs(v(xc.x2n) - v(vcm))))
+meas tran da max ea from=$&tavg0 to=$&tavg1
+meas tran db max eb from=$&tavg0 to=$&tavg1
+meas tran dc max ec from=$&tavg0 to=$&tavg1
+let park_a_mv = 1e3 * da
+let park_b_mv = 1e3 * db
+let park_c_mv = 1e3 * dc
+
+* worst of the three cases
+let idda_ua = max(max(idda_a_ua, idda_b_ua), idda_c_ua)
+let park_mv = max(max(park_a_mv, park_b_mv), park_c_mv)
+print converted phase_high_v
+print idda_a_ua idda_b_ua idda_c_ua iddd_a_na iddd_b_na iddd_c_na
+print park_a_mv park_b_mv park_c_mv
+if converted
+  print idda_ua park_mv
+else
+  echo "copies b and c never reached READY, so the sleep figures are not printed"
+end
 .endc
 .end

@@ -4,7 +4,10 @@
 
 * resample EN on the falling CLK edge, so the first phase after enabling is a whole phase 2
 xclkb CLK VSS VSS VDDA VDDA clkb sky130_fd_sc_hd__inv_1
-xsample clkb EN VSS VSS VDDA VDDA en_s en_sb sky130_fd_sc_hd__dfxbp_1
+
+* EN also clears the flop, so both phases fall with EN and stay low whether
+* CLK then runs or stops high or low
+xsample clkb EN EN VSS VSS VDDA VDDA en_s en_sb sky130_fd_sc_hd__dfrbp_1
 
 * phase requests, each held off by the other phase fed back through a delay
 xreq1 clkb en_sb fb2 VSS VSS VDDA VDDA a1 sky130_fd_sc_hd__nor3_1
