@@ -97,9 +97,12 @@ foreach duty 45 55
   * first phase after enabling and last before disabling
   meas tran p2_first_rise when v(p2_$duty)=half rise=1 td=3.90625u
   meas tran p2_first_fall when v(p2_$duty)=half fall=1 td=3.90625u
-  meas tran p1_last_rise when v(p1_$duty)=half rise=7 td=3.90625u
-  meas tran p1_last_fall when v(p1_$duty)=half fall=7 td=3.90625u
+  meas tran p1_last_rise when v(p1_$duty)=half rise=6 td=3.90625u
+  meas tran p1_last_fall when v(p1_$duty)=half fall=6 td=3.90625u
   meas tran late_max max v(p2_$duty) from=18.75u to=21.484375u
+
+  * EN falls just after CLK edge 9, so the cleared flop holds back that P1
+  meas tran cut_max max v(p1_$duty) from=17.58u to=21.484375u
 
   meas tran idda avg i(vdda$duty) from=7.8125u to=15.625u
 
@@ -126,10 +129,11 @@ foreach duty 45 55
   let p2_steady_ns_$duty = (p2_fall - p2_rise) * 1e9
   let p1_steady_ns_$duty = (p1_fall - p1_rise) * 1e9
   let late_max_mv_$duty = late_max * 1e3
+  let cut_p1_mv_$duty = cut_max * 1e3
   let idda_ua_$duty = -idda * 1e6
   print nonoverlap12_ns_$duty nonoverlap21_ns_$duty lead1_ns_$duty lead2_ns_$duty
   print duty1_pct_$duty duty2_pct_$duty skew_ns_$duty cmp_delay_ns_$duty cmp_fall_ns_$duty
-  print first_p2_ns_$duty p2_steady_ns_$duty last_p1_ns_$duty p1_steady_ns_$duty late_max_mv_$duty
+  print first_p2_ns_$duty p2_steady_ns_$duty last_p1_ns_$duty p1_steady_ns_$duty late_max_mv_$duty cut_p1_mv_$duty
   print idda_ua_$duty
 end
 
