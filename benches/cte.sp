@@ -73,6 +73,12 @@ xint2h vdda 0 x1ph x1nh vrefp vrefn vcm x2ph x2nh d db
 + p1h p1bh p1eh p1ebh p2h p2bh p2eh p2ebh int_rst bias_en ib2h irisum_int2
 ccmph cmph 0 20f
 
+* Neighbouring blocks as schematics, for the configuration that lists only the drawn core
+.include $ROOT/spice/irisum_bias.spice
+.include $ROOT/spice/irisum_clkgen.spice
+.include $ROOT/spice/irisum_int2.spice
+.include $ROOT/spice/irisum_ota2.spice
+
 .control
 set num_threads=1
 save v(x1pa) v(x1na) v(x1ph) v(x1nh)

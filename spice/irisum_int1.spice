@@ -77,14 +77,6 @@ xci14 l OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xci15 l OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xci16 l OUT sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* Estimated bottom-plate and wire loads
-cw_a a VSS 30f
-cw_s s VSS 60f
-cw_g G VSS 20f
-cw_l l VSS 30f
-cw_out OUT VSS 90f
-cw_dac dac VSS 10f
-
 * Input switch, opens on P1 after S
 xsw_in VIN a P1 P1B VDDA VSS irisum_int1_tg
 

@@ -50,9 +50,10 @@ XMNS2 sinkp cmfbg VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 ad=0.58 as=0.58 pd
 XCCP OUTP cmfb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCCN OUTN cmfb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* Split the control node from the sink gates with about 1.5 kohm. Its pole is
+* Split the control node from the sink gates with about 1.5 kohm (l=0.51, because
+* Magic draws a 0.34 um wide body at l=0.5, under the 0.35 um rule). Its pole is
 * above 200 MHz, and the loop bench breaks the common-mode loop across it.
-XRG cmfb cmfbg VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+XRG cmfb cmfbg VSS sky130_fd_pr__res_high_po w=0.35 l=0.51
 
 * refresh capacitors, 50 fF, charged to vcm - vbn on P2, across the sense capacitors on P1
 XCRP refp_t refp_b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -97,12 +98,4 @@ XSD3 cmfbg enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 XSU1 vbp EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSU2 vcp EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire load
-CW1 OUTP VSS 5f
-CW2 OUTN VSS 5f
-CW3 cmfb VSS 3f
-CW4 vbn VSS 5f
-CW5 vbp VSS 5f
-CW6 vcp VSS 5f
-CW7 IB VSS 5f
 .ends

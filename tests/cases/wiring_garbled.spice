@@ -1,0 +1,3 @@
+.subckt irisum_int1 gp VSS
+Cw0 gp VSS many
+.ends
