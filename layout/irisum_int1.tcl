@@ -196,7 +196,7 @@ set bridge_x -0.73
 foreach c {2 3 4 5} {
     set x [expr {$col_x($c) + $bridge_x}]
     set net $top_net($kind(2,$c))
-    vertical m4 $x [expr {$row_y(2) + 5.0}] [expr {$row_y(4) - 5.0}] 0.6
+    vertical m4 $x [expr {$row_y(2) + 5.0}] [expr {$row_y(4) - 5.0}] 0.3
     set key [expr {$net eq "gp" ? "23" : "34"}]
     set y [expr {$channel_y($key) + $track_offset($key,$net)}]
     via34 $x $y
@@ -243,7 +243,7 @@ set gate_p_y 1.24
 
 # Place the trunks beside the array, wider around G and S, then the column
 set trunk_nets {gn gp s_n s_p a_n a_p l_p l_n dac_p dac_n VCM VREFP VREFN VINP VINN}
-set x [expr {$array_right + 2.0}]
+set x [expr {$array_right + 4.0}]
 set previous ""
 foreach net $trunk_nets {
     if {$previous ne ""} {
@@ -269,29 +269,31 @@ foreach net $bus_nets {
 }
 set cell_right [expr {$x + 0.5}]
 
-# List the switches from the top: side P, reset inverter, side N
+# List the switches from the top: side N, reset inverter, side P. Side N is
+# on top because gn leaves the array above gp. Each side's two G switches sit
+# together, so that one branch serves both.
 set switches {
-    {VREFP dac_p D DB}
-    {VREFN dac_p DB D}
-    {dac_p a_p P2 P2B}
-    {VINP a_p P1 P1B}
-    {s_p VCM P1E P1EB}
-    {s_p VCM RST rstb}
-    {l_p s_p P2E P2EB}
-    {l_p gp P1E P1EB}
-    {l_p VCM RST rstb}
-    {gp VCM RST rstb}
-    inv
-    {gn VCM RST rstb}
+    {VREFP dac_n DB D}
+    {VREFN dac_n D DB}
+    {dac_n a_n P2 P2B}
+    {VINN a_n P1 P1B}
+    {s_n VCM P1E P1EB}
+    {s_n VCM RST rstb}
+    {l_n s_n P2E P2EB}
     {l_n VCM RST rstb}
     {l_n gn P1E P1EB}
-    {l_n s_n P2E P2EB}
-    {s_n VCM RST rstb}
-    {s_n VCM P1E P1EB}
-    {VINN a_n P1 P1B}
-    {dac_n a_n P2 P2B}
-    {VREFN dac_n D DB}
-    {VREFP dac_n DB D}
+    {gn VCM RST rstb}
+    inv
+    {gp VCM RST rstb}
+    {l_p gp P1E P1EB}
+    {l_p VCM RST rstb}
+    {l_p s_p P2E P2EB}
+    {s_p VCM RST rstb}
+    {s_p VCM P1E P1EB}
+    {VINP a_p P1 P1B}
+    {dac_p a_p P2 P2B}
+    {VREFN dac_p DB D}
+    {VREFP dac_p D DB}
 }
 
 # Keep the switches' trunk vias off the heights where the array's tracks leave
@@ -329,12 +331,22 @@ rect m1 [expr {$switch_x + $rail_vss_x1}] $column_bottom [expr {$switch_x + $rai
 rect m1 [expr {$switch_x + $rail_vdd_x1}] $column_bottom [expr {$switch_x + $rail_vdd_x2}] $column_top
 rect nwell [expr {$switch_x + $pfet_offset - 1.155}] $column_bottom [expr {$switch_x + $pfet_offset + 1.6}] $column_top
 
-# Connect a terminal to its trunk on metal2
+# Connect a terminal to its trunk on metal2. The second G switch of a side
+# joins the first one's branch with a metal3 riser beside the column instead.
 proc to_trunk {net x y} {
-    global trunk_x
+    global trunk_x switch_x g_branch
+    if {[info exists g_branch($net)]} {
+        set xj [expr {$switch_x - 2.2}]
+        horizontal m2 $xj $x $y 0.3
+        via23 $xj $y
+        via23 $xj $g_branch($net)
+        vertical m3 $xj $y $g_branch($net) 0.3
+        return
+    }
     horizontal m2 $trunk_x($net) $x $y 0.3
     via24 $trunk_x($net) $y
     lappend ::trunk_points($net) $y
+    if {$net eq "gp" || $net eq "gn"} { set g_branch($net) $y }
 }
 
 # Connect a gate to its bus line on metal2
@@ -424,23 +436,25 @@ foreach key [array names channel_tracks] {
     }
 }
 
-# Stack the band above the OTA.  The outputs and IB come from the left above G, and
-# VCM, the phases and EN from the right below it, so no phase line crosses G.
+# Stack the band above the OTA. The outputs, IB and EN come from the left, VCM
+# and the phases from the right, and G drops between the two groups, so no
+# band track crosses G. The G runs share heights with the left group, whose
+# tracks end well before them.
 puts "irisum_int1: placing irisum_ota1"
-set band_left {OUTP OUTN IB}
-set band_phase {}
+set band_left {OUTP OUTN IB EN}
+set band_right {VCM}
 foreach net $bus_nets {
-    if {[lsearch {P1 P1B P2 P2B RST} $net] >= 0} { lappend band_phase $net }
+    if {[lsearch {P1 P1B P2 P2B RST} $net] >= 0} { lappend band_right $net }
 }
 set y -1.8
 foreach net $band_left {
     set band_y($net) $y
     set y [expr {$y - 0.9}]
 }
-set band_y(gn) [expr {$y - 1.4}]
-set band_y(gp) [expr {$band_y(gn) - 4.0}]
-set y [expr {$band_y(gp) - 3.0}]
-foreach net [concat VCM $band_phase EN] {
+set band_y(gn) -1.8
+set band_y(gp) [expr {$band_y(gn) - 2.0}]
+set y [expr {$band_y(gp) - 1.5}]
+foreach net $band_right {
     set band_y($net) $y
     set y [expr {$y - 0.9}]
 }
@@ -464,7 +478,7 @@ array set ota_net {INP gn INN gp OUTP OUTP OUTN OUTN VCM VCM IB IB EN EN RST RST
 
 set cell_left [expr {$trunk_x(OUTP) - 2.0}]
 
-# Drop from the band to each OTA port on metal2
+# Drop from the band to each OTA port on metal2, and bring G down on metal4
 foreach name $ota_ports {
     set net $ota_net($name)
     set xc [expr {($port_x1($name) + $port_x2($name)) / 2.0}]
@@ -479,9 +493,15 @@ foreach name $ota_ports {
         continue
     }
     if {$width < 0.3} { set width 0.3 }
+    if {$net eq "gp" || $net eq "gn"} {
+        set y_stack [expr {$ota_top + 0.3}]
+        rect m2 [expr {$xc - $width / 2.0}] $port_y($name) [expr {$xc + $width / 2.0}] $y_stack
+        via24 $xc $y_stack
+        vertical m4 $xc $y_stack [expr {$band_y($net) + 0.15}] 0.3
+        continue
+    }
     rect m2 [expr {$xc - $width / 2.0}] $port_y($name) [expr {$xc + $width / 2.0}] [expr {$band_y($net) + 0.2}]
     via23 $xc $band_y($net)
-    if {$net eq "gp" || $net eq "gn"} { via34 $xc $band_y($net) }
 }
 
 # Stop if a port drop would land on the switch rails' supply vias
@@ -494,43 +514,41 @@ foreach name $ota_ports {
     }
 }
 
-# Report any track that passes a G drop and any drop that passes a G track
-foreach g {gp gn} {
-    foreach net [concat VCM $band_phase EN] {
-        if {$port_xc($net) < $port_xc($g)} {
-            puts "warning: the $net track passes under the $g drop"
-        }
-    }
-    foreach net $band_left {
-        if {$port_xc($net) > $port_xc($g)} {
-            puts "warning: the $net drop passes the $g track"
-        }
-    }
+# Stop if a band track would reach a G drop, or if gn and gp would cross
+set g_left [expr {min($port_xc(gp), $port_xc(gn)) - 2.0}]
+set g_right [expr {max($port_xc(gp), $port_xc(gn)) + 2.0}]
+foreach net $band_left {
+    if {$port_xc($net) > $g_left} { error "the $net track reaches G" }
 }
+foreach net $band_right {
+    if {$port_xc($net) < $g_right} { error "the $net track reaches G" }
+}
+if {$port_xc(gn) > $port_xc(gp) || $trunk_x(gn) > $trunk_x(gp)} { error "gp and gn would cross" }
 
-# Run G on metal4 from its trunk, gn above gp so that they never cross
+# Run G on metal4 from its trunk to its drop, gn above gp so that they never cross
 foreach net {gp gn} {
-    horizontal m4 [expr {$port_xc($net) - 0.2}] $trunk_x($net) $band_y($net) 0.3
+    horizontal m4 [expr {$port_xc($net) - 0.15}] $trunk_x($net) $band_y($net) 0.3
     lappend trunk_points($net) $band_y($net)
 }
 
-# Run VCM from its trunk, the phases from the bus and EN from the right edge
+# Run VCM from its trunk and the phases from the bus
 horizontal m3 [expr {$port_xc(VCM) - 0.2}] $trunk_x(VCM) $band_y(VCM) 0.4
 via34 $trunk_x(VCM) $band_y(VCM)
 lappend trunk_points(VCM) $band_y(VCM)
-foreach net $band_phase {
+foreach net [lrange $band_right 1 end] {
     horizontal m3 [expr {$port_xc($net) - 0.2}] [expr {$bus_x($net) + 0.2}] $band_y($net) 0.4
     lappend bus_points($net) $band_y($net)
 }
-horizontal m3 [expr {$port_xc(EN) - 0.2}] $cell_right $band_y(EN) 0.4
 
-# Run the outputs from their trunks and IB from the left edge
+# Run the outputs from their trunks, IB and EN from the left edge
 foreach net {OUTP OUTN} {
     horizontal m3 $trunk_x($net) [expr {$port_xc($net) + 0.2}] $band_y($net) 0.4
     via34 $trunk_x($net) $band_y($net)
     lappend trunk_points($net) $band_y($net)
 }
-horizontal m3 $cell_left [expr {$port_xc(IB) + 0.2}] $band_y(IB) 0.4
+foreach net {IB EN} {
+    horizontal m3 $cell_left [expr {$port_xc($net) + 0.2}] $band_y($net) 0.4
+}
 
 # Draw the supply tracks across the cell
 set rail_right [expr {$switch_x + $rail_vdd_x2}]
@@ -563,7 +581,8 @@ foreach net [concat $trunk_nets OUTP OUTN] {
     set y1 [expr {[lindex $ys 0] - 0.2}]
     set y2 [expr {[lindex $ys end] + 0.2}]
     if {[lsearch {VCM VREFP VREFN VINP VINN OUTP OUTN} $net] >= 0} { set y2 $cell_top }
-    vertical m4 $trunk_x($net) $y1 $y2 0.4
+    if {$net eq "gp" || $net eq "gn"} { set w 0.3 } else { set w 0.4 }
+    vertical m4 $trunk_x($net) $y1 $y2 $w
 }
 
 foreach net $bus_nets {
@@ -586,8 +605,8 @@ foreach net $bus_nets {
 }
 port_label IB m3 $cell_left [expr {$band_y(IB) - 0.2}] \
     [expr {$cell_left + 0.4}] [expr {$band_y(IB) + 0.2}] w
-port_label EN m3 [expr {$cell_right - 0.4}] [expr {$band_y(EN) - 0.2}] \
-    $cell_right [expr {$band_y(EN) + 0.2}] e
+port_label EN m3 $cell_left [expr {$band_y(EN) - 0.2}] \
+    [expr {$cell_left + 0.4}] [expr {$band_y(EN) + 0.2}] w
 foreach net {VSS VDDA} {
     port_label $net m3 $cell_left [expr {$band_y($net) - 1.0}] \
         [expr {$cell_left + 1.0}] [expr {$band_y($net) + 1.0}] w

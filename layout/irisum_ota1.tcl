@@ -48,6 +48,12 @@ proc mos_cell {type w l nf gate} {
     return $key
 }
 
+proc mos_width {key} {
+    global devgeom
+    lassign [lindex $devgeom($key) 0] dx1 dy1 dx2 dy2
+    return [expr {$dx2 - $dx1}]
+}
+
 proc other_cell {type args} {
     global devcell
     set key "$type/$args"
@@ -102,40 +108,35 @@ proc strips {dev nets} {
     }
 }
 
-# Tie the gate fingers with local interconnect and rise from one point:
-# "side" is left of the first strip, "centre" is over the first finger
-proc gate {dev net {where side} {last {}}} {
+# Tie the gate fingers with local interconnect and rise left of the first strip
+proc gate {dev net {last {}}} {
     if {$last eq ""} {set last $dev}
     set y1 [dict get $dev pcy1]
     set y2 [dict get $dev pcy2]
-    set x1 [expr {[lindex [dict get $dev strips] 0] + 0.145}]
     set x2 [expr {[lindex [dict get $last strips] end] - 0.145}]
-    if {$where eq "side"} {
-        set xg [expr {[lindex [dict get $dev strips] 0] - 0.55}]
-        rect locali [expr {$xg - 0.165}] $y1 $x2 $y2
-    } else {
-        set xg [expr {[lindex [dict get $dev strips] 0] + [dict get $dev pitch] / 2.0}]
-        rect locali $x1 $y1 $x2 $y2
-    }
+    set xg [expr {[lindex [dict get $dev strips] 0] - 0.55}]
+    rect locali [expr {$xg - 0.165}] $y1 $x2 $y2
     rect mcon [expr {$xg - 0.085}] $y1 [expr {$xg + 0.085}] $y2
     rect metal1 [expr {$xg - 0.115}] [expr {$y1 - 0.06}] \
         [expr {$xg + 0.115}] [expr {$y2 + 0.06}]
     rise $xg [expr {$y1 - 0.06}] $net
 }
 
-# Metal1 spines at the left edge join the channels of one net, and every
-# port spine ends in a metal2 stub at the top edge
+# Metal1 spines at the left edge join the channels of one net. The supplies,
+# outputs, IB and EN leave through stubs on the spines; INP and INN and the
+# nets that the integrator brings from its right side leave further right.
 set spine_x(VSS) 0.6
 set spine_x(VDDA) 2.3
 set spine_w(VSS) 1.2
 set spine_w(VDDA) 1.2
 set x 3.5
-foreach net {OUTP VCM OUTN EN IB INP vbn INN RST P1 P1B P2 P2B vcp vbp foldn foldp cmfbg} {
+foreach net {OUTP OUTN IB EN VCM P1 P1B P2 P2B RST vbn vcp vbp foldn foldp cmfbg} {
     set spine_x($net) $x
     set spine_w($net) 0.36
     set x [expr {$x + 0.6}]
 }
 set ports {VDDA VSS INP INN OUTP OUTN VCM IB EN RST P1 P1B P2 P2B}
+set spine_ports {VDDA VSS OUTP OUTN IB EN}
 set xstart [expr {$x + 0.8}]
 array set spine_lo {}
 array set spine_hi {}
@@ -145,12 +146,28 @@ proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
 }
 
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 # Lay out a channel of tracks above y0, draw the waiting risers into it and
 # return its top
 proc channel {name y0 nets} {
     global pending points track spine_x spine_lo spine_hi
     set y [expr {$y0 + 0.35}]
     foreach net $nets {
+        if {$net eq "-"} {
+            set y [expr {$y + 0.55}]
+            continue
+        }
         set track($name,$net) $y
         set points($name,$net) {}
         set y [expr {$y + 0.55}]
@@ -167,6 +184,7 @@ proc channel {name y0 nets} {
 
     # Join neighbouring pads on one track, which sit closer than metal1 spacing
     foreach net $nets {
+        if {$net eq "-"} continue
         set xs [lsort -real $points($name,$net)]
         set yt $track($name,$net)
         foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
@@ -239,8 +257,7 @@ proc vtap {kind x y1 y2} {
 }
 
 # Generate the device cells
-set k_pair_a [mos_cell sky130_fd_pr__nfet_01v8 3.75 0.5 2 top]
-set k_pair_b [mos_cell sky130_fd_pr__nfet_01v8 3.75 0.5 2 bottom]
+set k_pair [mos_cell sky130_fd_pr__nfet_01v8 3.75 0.5 2 bottom]
 set k_ns [mos_cell sky130_fd_pr__nfet_01v8 2 2 12 top]
 set k_nc [mos_cell sky130_fd_pr__nfet_01v8 2 1 2 top]
 set k_n21 [mos_cell sky130_fd_pr__nfet_01v8 2 1 1 top]
@@ -330,41 +347,100 @@ foreach side [abba 6] {
     if {$first eq ""} {set first $dev}
     set x [expr {[dict get $dev right] + 0.4}]
 }
-gate $first IB side $dev
+gate $first IB $dev
 set x_row1 $x
 tap p $xstart $x_row1 $y_tap1 VSS
 set top1 [expr {[dict get $dev pcy2] + 0.3}]
-set c1 [channel C1 $top1 {sinkn sinkp ncas0 ncas1 cmfbg vbn vcp OUTN VSS OUTP IB}]
+# VCM and the phases pass under the input pair on their way to the right.
+# Keep them at the bottom of the channel, with VSS and a spare slot under
+# the pair's gate bars.
+set c1 [channel C1 $top1 {RST P2B P2 P1B P1 VCM sinkn sinkp ncas0 ncas1 cmfbg vbn vcp OUTN OUTP IB VSS -}]
 
-# Row 2: input pair in a guard ring, tail beside it
+# Row 2: tail, then the input pair in a guard ring at the right end
 set y_tap2 [expr {$c1 + 0.4}]
 set y2 [expr {$y_tap2 + 1.3}]
-set x [expr {$xstart + 0.8}]
+set dev [place_mos $k_tail $xstart $y2]
+strips $dev {VSS tail VSS tail VSS tail VSS tail VSS tail VSS tail VSS}
+gate $dev vbn
+set x_tail [dict get $dev right]
+
+# End the ring where row 3 ends, which brings the pair close under the G
+# trunks of the integrator
+set x_row3_end [expr {$xstart + [mos_width $k_p42] + 0.7 + [mos_width $k_p41] + 1.0 \
+    + [mos_width $k_ps] + 1.0 + 6 * ([mos_width $k_pc] + 0.4)}]
+set pair_w [expr {10 * [mos_width $k_pair] + 9 * 0.4}]
+set x [expr {$x_row3_end - 0.4 - 0.205 - 0.8 - $pair_w}]
+if {$x - 0.8 < $x_tail + 1.3} {error "input pair overlaps the tail"}
+set pair_x0 $x
 set pair {}
-foreach side [concat D [abba 8] D] {
-    if {$side eq "B"} {set key $k_pair_b} else {set key $k_pair_a}
-    set dev [place_mos $key $x $y2]
+set sides [concat D [abba 8] D]
+foreach side $sides {
+    set dev [place_mos $k_pair $x $y2]
     switch $side {
-        A {strips $dev {tail foldn tail}; gate $dev INP centre}
-        B {strips $dev {tail foldp tail}; gate $dev INN centre}
-        D {strips $dev {VSS VSS VSS}; gate $dev VSS centre}
+        A {strips $dev {tail foldn tail}}
+        B {strips $dev {tail foldp tail}}
+        D {strips $dev {VSS VSS VSS}}
     }
     lappend pair $dev
     set x [expr {[dict get $dev right] + 0.4}]
 }
-set ring_x1 [expr {$xstart + 0.085}]
+set ring_x1 [expr {$pair_x0 - 0.715}]
 set ring_x2 [expr {$x - 0.4 + 0.8}]
-set ring_y2 [expr {[dict get [lindex $pair 1] pcy2] + 0.45}]
+set ring_y2 [expr {[dict get [lindex $pair 1] top] + 0.81}]
 vtap p $ring_x1 $y_tap2 $ring_y2
 vtap p $ring_x2 $y_tap2 $ring_y2
 tap p [expr {$ring_x1 - 0.085}] [expr {$ring_x2 + 0.085}] $ring_y2
-set x [expr {$ring_x2 + 1.3}]
-set dev [place_mos $k_tail $x $y2]
-strips $dev {VSS tail VSS tail VSS tail VSS tail VSS tail VSS tail VSS}
-gate $dev vbn
-set x_row2 [dict get $dev right]
-tap p $xstart [expr {$x_row2 + 0.3}] $y_tap2 VSS
-set c2 [channel C2 [expr {$ring_y2 + 0.3}] {foldn tail foldp VSS INP vbn INN}]
+set x_row2 [expr {$ring_x2 + 0.205}]
+tap p $xstart $x_row2 $y_tap2 VSS
+
+# Join the pair's gates below the diffusion, where no strip rises: INP on a
+# metal2 bar over the contact row, INN on a local interconnect bar under it.
+# Both leave past the right side of the ring and rise on metal4.
+set pc1 [dict get [lindex $pair 0] pcy1]
+set pc2 [dict get [lindex $pair 0] pcy2]
+set yd [dict get [lindex $pair 0] bottom]
+set inn_y1 [expr {$yd - 0.80}]
+set inn_y2 [expr {$yd - 0.63}]
+set g_x(INP) [expr {$ring_x2 + 0.8}]
+set g_y(INP) [expr {$yd - 0.32}]
+set g_x(INN) [expr {$ring_x2 + 4.8}]
+set g_y(INN) [expr {($inn_y1 + $inn_y2) / 2.0}]
+set first_a {}
+set first_b {}
+foreach dev $pair side $sides {
+    set xs [dict get $dev strips]
+    set xa [expr {[lindex $xs 0] + 0.145}]
+    set xb [expr {[lindex $xs end] - 0.145}]
+    set xc [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+    rect locali $xa $pc1 $xb $pc2
+    switch $side {
+        A {
+            rect mcon [expr {$xc - 0.085}] $pc1 [expr {$xc + 0.085}] $pc2
+            rect metal1 [expr {$xc - 0.2}] [expr {$pc1 - 0.14}] [expr {$xc + 0.2}] [expr {$yd - 0.14}]
+            rect via1 [expr {$xc - 0.13}] [expr {$g_y(INP) - 0.13}] [expr {$xc + 0.13}] [expr {$g_y(INP) + 0.13}]
+            if {$first_a eq ""} {set first_a $xc}
+        }
+        B {
+            rect locali [expr {$xc - 0.085}] $inn_y1 [expr {$xc + 0.085}] $pc1
+            if {$first_b eq ""} {set first_b $xc}
+        }
+    }
+    set x_last $xc
+}
+# Tie the dummies' gates to the ring
+set xs [dict get [lindex $pair 0] strips]
+rect locali [expr {$ring_x1 - 0.085}] $pc1 [expr {[lindex $xs 0] + 0.145}] $pc2
+set xs [dict get [lindex $pair end] strips]
+rect locali [expr {[lindex $xs end] - 0.145}] $pc1 [expr {$ring_x2 + 0.085}] $pc2
+
+rect metal2 [expr {$first_a - 0.2}] [expr {$g_y(INP) - 0.2}] [expr {$g_x(INP) + 0.2}] [expr {$g_y(INP) + 0.2}]
+via2 $g_x(INP) $g_y(INP)
+rect locali [expr {$first_b - 0.085}] $inn_y1 [expr {$x_last + 0.1}] $inn_y2
+rect mcon [expr {$x_last - 0.085}] $inn_y1 [expr {$x_last + 0.085}] $inn_y2
+rect metal1 [expr {$x_last - 0.145}] [expr {$inn_y1 - 0.06}] [expr {$g_x(INN) + 0.13}] [expr {$inn_y2 + 0.06}]
+via1 $g_x(INN) $g_y(INN)
+via2 $g_x(INN) $g_y(INN)
+set c2 [channel C2 [expr {$ring_y2 + 0.3}] {vbn tail foldn foldp VSS}]
 
 # Row 3: PMOS sources, cascodes and the PMOS bias branch in one well
 set y_tap3 [expr {$c2 + 0.9}]
@@ -391,7 +467,7 @@ foreach side [abba 6] {
     if {$first eq ""} {set first $dev}
     set x [expr {[dict get $dev right] + 0.4}]
 }
-gate $first vcp side $dev
+gate $first vcp $dev
 set x_row3 $x
 tap n $xstart $x_row3 $y_tap3 VDDA
 set top3 [expr {[dict get $dev pcy2] + 0.3}]
@@ -480,7 +556,18 @@ proc res_column {key x0 y0 m1 nx} {
 
 set x_rows [expr {max($x_row1, $x_row2, $x_row3, $x_row4)}]
 puts "irisum_ota1: rows end at [q $x_row1] [q $x_row2] [q $x_row3] [q $x_row4] um"
-lassign [res_column $k_rn [expr {$x_rows + 1.5}] 0.3 $res_m1 20] xa xb yrn xr
+if {abs($x_row3 - $x_row3_end) > 0.01} {error "row 3 ends at $x_row3, not $x_row3_end"}
+
+# Keep a corridor between the rows and the resistors for the nets that come
+# up from the first channel to their stubs, right of INP and INN
+set x [expr {max($x_rows + 1.2, $g_x(INN) + 6.0)}]
+foreach net {VCM P1 P1B P2 P2B RST} {
+    set port_x($net) $x
+    drop C1 $net $x
+    set x [expr {$x + 1.0}]
+}
+set x_corridor [expr {$x - 1.0}]
+lassign [res_column $k_rn [expr {$x_corridor + 1.5}] 0.3 $res_m1 20] xa xb yrn xr
 rise $xa [expr {$yrn - 0.2}] IB
 rise $xb [expr {$yrn - 0.2}] vbn
 lassign [res_column $k_rp [expr {$xr + 1.0}] 0.3 $res_m1p 20] xa xb yrp xr
@@ -549,12 +636,34 @@ foreach net [array names spine_x] {
     set lo [expr {$spine_lo($net) - 0.2}]
     set hi [expr {$spine_hi($net) + 0.2}]
     if {$net eq "VSS" || $net eq "VDDA"} {set lo 0.0}
-    if {[lsearch $ports $net] >= 0} {
+    if {[lsearch $spine_ports $net] >= 0} {
         set hi [expr {$y_via + 0.2}]
         via1 $sx $y_via
         rect metal2 [expr {$sx - $hw}] [expr {$y_via - 0.2}] [expr {$sx + $hw}] $y_top
+        set port_x($net) $sx
+        set port_w($net) $spine_w($net)
     }
     rect metal1 [expr {$sx - $hw}] $lo [expr {$sx + $hw}] $hi
+}
+
+# Carry INP and INN up on metal4 and the corridor nets on metal3, from their
+# tracks to stubs
+set g_port {}
+foreach net {INP INN} {lappend g_port $net $g_y($net) $g_x($net)}
+foreach net {VCM P1 P1B P2 P2B RST} {lappend g_port $net $track(C1,$net) $port_x($net)}
+foreach {net y x} $g_port {
+    if {$net eq "INP" || $net eq "INN"} {
+        via3 $x $y
+        via3 $x $y_via
+        rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $y_via
+    } else {
+        via2 $x $y
+        rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $y_via
+    }
+    via2 $x $y_via
+    rect metal2 [expr {$x - 0.2}] $y_via [expr {$x + 0.2}] $y_top
+    set port_x($net) $x
+    set port_w($net) 0.4
 }
 
 # Flatten into the delivered cell, then label it
@@ -563,8 +672,8 @@ flatten $top
 load $top
 set index 1
 foreach net $ports {
-    set sx $spine_x($net)
-    set hw [expr {$spine_w($net) / 2.0}]
+    set sx $port_x($net)
+    set hw [expr {$port_w($net) / 2.0}]
     box values [q [expr {$sx - $hw}]]um [q [expr {$y_top - 0.4}]]um [q [expr {$sx + $hw}]]um [q $y_top]um
     label $net c metal2
     port make $index
