@@ -5,7 +5,7 @@ The plan (Irisum architecture) was reviewed before design work by reviewers
 who had only the specification, the plan and the locked rows. Each finding below was worked as
 a concrete failing case, the plan was corrected, and the fix is covered by the
 test or run named in the last column. A second reading of the plan added the
-cases C1 and C2.
+cases C1 and C2, and a review of the first landing added R12 to R18.
 
 .. list-table::
    :header-rows: 1
@@ -126,3 +126,72 @@ cases C1 and C2.
        the charge_transfer row on the extracted netlist, with a planted
        layout fault, and CI running every configuration in signoff/.
      - Not built yet. Listed in ``signoff/pending`` until the layout lands.
+   * - R12
+     - READY and the integrator reset release came from flip-flops on one
+       CLK edge, and READY led the release by 2.3 ps at ff_hot until it was
+       gated by the reset flip-flop. ready_order held by one gate delay
+       (59 ps at ff_hot), which an extracted or mismatched run can lose.
+     - medium
+     - int_rst falls at edge 7, in the last SETTLE cycle, and READY rises
+       at edge 8, so the margin is one clock period by construction. The
+       gate on READY was removed (``rtl/irisum_wake.sv``).
+     - Row ready_order at every corner (the wake bench reads 1.953 us at
+       ff_hot on the schematic). The RTL testbench checks the edge table
+       with INT_RST low and READY low after edge 7
+       (``tests/rtl/irisum_wake_tb.sv``), on the RTL and on the synthesised
+       netlist. The wake_logic bench measures INT_RST against edge 7.
+   * - R13
+     - The clock generator's clk_en resampling flop had no reset. With
+       ENABLE falling and CLK then stopped, a phase could stay high through
+       sleep and the phases restarted from a stale state.
+     - low
+     - The flop is a kit flip-flop with reset, cleared by clk_en low
+       (``spice/irisum_clkgen.spice``), so both phases fall with clk_en and
+       stay low whatever CLK does.
+     - The sleep bench runs three copies (CLK running from reset; ENABLE
+       falling in RUN, then CLK stopped high; then stopped low) and rows
+       powerdown_current and parked take the worst. The clkgen bench
+       prints the P1 that EN falling holds back (``cut_p1_mv``).
+   * - R14
+     - A whole-circuit dc run took 34 to 37 minutes of one core, so CI with
+       the drawn core, the faults and the model's transistor runs would
+       take about 313 core-minutes.
+     - high
+     - The CPU budget of the plan, a profile of the dc run and faster
+       settings kept only where the 256-bit stream equals a reltol 1e-4
+       run's. See doc/failures.md (Whole-circuit run too slow).
+     - The README's table of measured times and ``make bitstream-check``.
+   * - R15
+     - The transistors count the 256 decisions after READY, one cycle after
+       the integrators are released, while a model counted from reset would
+       count one decision earlier and spend one of the two counts of
+       model_agreement by definition.
+     - medium
+     - The model is released one cycle before its window and counts the
+       same 256 decisions.
+     - Not built yet: the model and its model_dc bench are listed in
+       ``signoff/pending``. Row model_agreement will cover it.
+   * - R16
+     - A decimator with 15-bit words wraps an all-ones stream (+16384) to
+       -16384, and a check of the words' spectrum against the bitstream's
+       cannot hold because sinc-squared lets aliased noise through.
+     - medium
+     - 16-bit words, bit-for-bit comparison with a numpy filter, all-ones
+       and all-zeros streams.
+     - Not built yet: the decimator is listed in ``signoff/pending``.
+   * - R17
+     - LVS of the drawn core against schematics with ideal wire-load
+       capacitors fails, because signoff's LVS refuses ideal elements.
+     - medium
+     - OTA1 is its own drawn cell inside irisum_int1, listed with its layout
+       in both configurations, and neither schematic carries a wire load.
+     - Check lvs of ``signoff/irisum_int1.toml`` for irisum_int1 and
+       irisum_ota1. Bench ota1_loop runs on OTA1's extraction.
+   * - R18
+     - The bench table ran model_sndr for 65536 cycles, where bin 128 is
+       1000 Hz, against 131072 cycles in the model section.
+     - low
+     - 131072 cycles and bin 128 (500 Hz) in both places, band bins 1 to
+       512.
+     - Not built yet: the model_sndr bench is listed in
+       ``signoff/pending``.

@@ -16,7 +16,7 @@ With reltol 1e-3 and the default truncation tolerance, the wake-up state machine
 
 ### READY rose 2 ps before the integrator reset released
 
-READY and INT_RST came from two flip-flops on the same CLK edge, and at ff_hot READY rose 2.3 ps before INT_RST fell, which failed ready_order. READY is now also gated by the INT_RST flip-flop (an and3b cell), so it rises one gate delay after the reset is released, still on edge 8.
+READY and INT_RST came from two flip-flops on the same CLK edge, and at ff_hot READY rose 2.3 ps before INT_RST fell, which failed ready_order. READY was first gated by the INT_RST flip-flop, which held the row by one gate delay (59 ps at ff_hot). INT_RST now falls at edge 7, in the last SETTLE cycle, and READY rises at edge 8 without the gate, so ready_order reads one clock period (1.953 us in the wake bench at ff_hot, schematic).
 
 ### Whole-circuit run too slow
 
@@ -102,10 +102,52 @@ res_high_po measures about 345 ohm per square at w=0.35 (69 kohm for l=70), not 
 
 ### Clock generator
 
-**Phase 2 was high at power-up.** The EN resampling flop has no reset and came up set, so phase 2 stayed high until the first falling CLK edge. In the product RESET holds EN low while the supplies ramp and the first falling edge clears the flop. The bench counts phases from CLK edge 2. The phases can be static high until that first edge, which is open if the clock starts late.
+**Phase 2 was high at power-up.** The EN resampling flop had no reset and came up set, so phase 2 stayed high until the first falling CLK edge. The flop is now a kit flip-flop with reset (dfrbp_1) cleared by EN, so with RESET high during the ramp both phases are low from power-up.
+
+**A phase could stay high with CLK stopped.** With ENABLE falling in RUN and CLK then stopped, the unreset flop kept its state, and a phase could stay high through sleep. The clear above also fixes this: both phases fall as soon as clk_en falls. The sleep bench runs that case with CLK stopped high and stopped low, and reads phases below 1 uV in sleep at tt.
+
+**The clock generator bench lost its last P1.** The bench drops EN just after CLK edge 9. Before the clear, that P1 ran to its end because the flop resampled EN on the falling edge. The cleared flop now holds it back, so the bench reads the last whole P1 at pulse 6 and prints the largest P1 after EN falls (cut_p1_mv, 0.05 to 0.21 mV over the crossed corners).
 
 **Non-overlap too long at ss_cold.** The first cut used L = 6 um inverters for the non-overlap delay and L = 4 um for the early-phase delay, giving 55.6 ns non-overlap and 23.6 ns lead at ss_cold. The long-channel delay spreads about 2.3 times from ff_hot to ss_cold, so L is now 4 um and 2.5 um (12.2 ns to 28.0 ns non-overlap, 4.2 ns to 9.5 ns lead).
 
 **CMP rose before P1.** CMP was driven from the node inside the P1 driver and, with its 20 fF load, reached mid-supply 1.6 ns ahead of P1 at ss_cold. CMP is now buffered from P1 and follows it by 0.2 ns to 1.2 ns.
 
 **VDDA current is over budget because of the load.** Eight 150 fF phase loads and the 20 fF comparator clock take 1.12 uA at 1.8 V and 512 kHz by themselves. The block's own share is about 0.22 uA at tt, but the total is 1.34 uA. This is still open.
+
+## Drawn first integrator
+
+### res_high_po of 0.5 um drawn too narrow
+
+The kit generator draws res_high_po with a body 0.16 um shorter than the length that Magic extracts, so at l=0.5 the body of XRG in OTA1 came out 0.34 um wide, and Magic's rule P+poly.1a (0.35 um) failed. At l=0.505 Magic snapped the body to 0.35 um but extracted l=0.51, which LVS refused. XRG is now 0.51 um in the schematic and the layout (1454 instead of 1444 ohm at tt), which leaves its pole above 200 MHz.
+
+### OTA1 layout rule slips
+
+Two via pads of one track 0.395 um apart left 0.135 um of metal1 between them (met1.2), so pads closer than 0.6 um on a track are joined. The guard ring's side taps started 0.085 um off the ends of the tap strips and left thin notches (licon.1), so the contact edges are aligned. The metal3 pad of a MIM top-plate via sat 1.2 um from capm against 1.34 um (capm.11) and moved to 1.7 um. MIMs centred on their tracks rose above the port stubs, so the stubs no longer reached the top edge, and the top channel was reordered.
+
+### Output coupling in OTA1
+
+OUTP and OUTN on neighbouring tracks coupled 24 fF. The tracks are reordered with a quiet net between them, which leaves 5 fF.
+
+### Devices drawn 200 times too small
+
+The first integrator's script switched Magic to microns before calling the device generators, which then drew every device 200 times too small. The generators now run first.
+
+### MIM spacing and via rules
+
+Bottom plates need 1.2 um to any other metal3 (capm.2b, capm.2b_a, capm.11), so the unit pitch is 14.1 um and tracks keep 1.3 um from the plates. Stacked-via pads of 0.4 um were under metal3's minimum area (m3.6) and are 0.5 um. Vias at a wire's end were half outside the metal (m4.3, via2.5), so the wires run past them.
+
+### Generated cells missing on reload
+
+`save` wrote only the top cell and not the generated device cells, so a reload failed. The script writes every generated cell.
+
+### S coupled to the Cs input plate
+
+The S and a tracks ran side by side for 130 um and coupled 19 fF a side. The a tracks now have their own channels, which took S's wiring from 63 to about 50 fF.
+
+### MIM overlap counted as wiring
+
+Magic's sky130 extraction counts metal4 over metal3 through each MIM unit as extra capacitance between its plates, 11.4 fF a unit with the top plate's via over the whole plate, and 1.1 fF from the top plate to the substrate. With that, G carried 136 fF before any wiring. The units are generated with the top-plate contact over a fifth of the plate (ccov 20), which leaves 3.6 fF and 0.4 fF a unit. The charge-transfer bench passed with both (0.0017% and 0.0014% at tt).
+
+### G over its wiring budget
+
+The first drawn core carried about 60 fF of wiring on each G against the plan's 40 fF (83.3 and 84.7 fF in all, of which 23.7 fF is the Ch units' own plate parasitics). OTA1's INP and INN stubs sat at its left end, so each G ran back about 80 um under the array, and about 21 fF came from OTA1's own input wiring beside vbn, tail and foldp.
