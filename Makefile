@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= dc
 PYTHON ?= python3
 
-.PHONY: all netlist rebuilt test rtl sim signoff lock g-drift clean
+.PHONY: all netlist rebuilt layout layout-picture test rtl sim signoff lock crossings g-drift bitstream-check clean
 
 all: netlist test
 
@@ -17,6 +17,22 @@ netlist:
 # Rebuild the committed netlist and fail if it differs
 rebuilt: netlist
 	git diff --exit-code -- spice/irisum_wake.spice
+
+# Draw OTA1 and the first integrator with Magic from their Tcl scripts
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/irisum_int1.gds
+
+build/layout/irisum_ota1.gds: layout/irisum_ota1.tcl
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/irisum_ota1.tcl < /dev/null
+
+build/layout/irisum_int1.gds: layout/irisum_int1.tcl build/layout/irisum_ota1.gds
+	cd build/layout && $(MAGIC) ../../layout/irisum_int1.tcl < /dev/null
+
+# Redraw the committed picture of the drawn core with KLayout
+layout-picture: build/layout/irisum_int1.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/irisum_int1_layout.png
 
 # Measurement and model tests
 test:
@@ -38,6 +54,41 @@ signoff:
 g-drift:
 	mkdir -p build
 	signoff sim $(CONFIG) g_drift --corner ff_hot --out build/g_drift > build/g_drift.log 2>&1; status=$$?; cat build/g_drift.log; exit $$status
+
+# Each block's shortest bench at the crossed corners, outside CI (about an hour on two cores)
+crossings:
+	mkdir -p build
+	scripts/crossings.sh > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# The dc deck's bitstreams against the same deck at reltol 1e-4, outside CI (about 2.5 h on three cores)
+BITSTREAM_DIR := build/bitstream
+BITSTREAM_RUNS := tt_vdiff_0.8 tt_vdiff_-0.5 ss_cold_vdiff_0.8 ss_cold_vdiff_-0.5
+REFERENCE_OPTION := .option method=gear reltol=1e-4 trtol=1
+REFERENCE_TRAN := tran 100n $$\&tstop
+
+bitstream-check:
+	rm -rf $(BITSTREAM_DIR)
+	mkdir -p $(BITSTREAM_DIR)/reference
+	signoff sim $(CONFIG) dc --corner tt,ss_cold --at vdiff=0.8,-0.5 -j 3 --out $(BITSTREAM_DIR)/fast; \
+	  echo "signoff sim exit $$?"
+	for run in $(BITSTREAM_RUNS); do \
+	  fast=$(BITSTREAM_DIR)/fast/spec/dc/$$run; reference=$(BITSTREAM_DIR)/reference/$$run; \
+	  mkdir -p $$reference; \
+	  cp $$fast/cells.spice $(BITSTREAM_DIR)/fast/spice/.spiceinit $$reference/; \
+	  sed -e 's/^\.option method=.*/$(REFERENCE_OPTION)/' -e 's/^tran .*/$(REFERENCE_TRAN)/' \
+	    $$fast/run.sp > $$reference/run.sp; \
+	  grep -qxF '$(REFERENCE_OPTION)' $$reference/run.sp || { echo "$$run: no .option method= line to replace"; exit 1; }; \
+	done
+	printf '%s\n' $(BITSTREAM_RUNS) | xargs -P 3 -I RUN sh -c \
+	  'echo "reference RUN"; cd $(BITSTREAM_DIR)/reference/RUN && ngspice -b run.sp > run.log 2>&1 || echo "reference RUN: ngspice failed"'
+	status=0; \
+	for run in $(BITSTREAM_RUNS); do \
+	  echo "== $$run"; \
+	  $(PYTHON) scripts/irisum_measure.py compare $(BITSTREAM_DIR)/fast/spec/dc/$$run/dc.txt \
+	    $(BITSTREAM_DIR)/reference/$$run/dc.txt || status=1; \
+	done; \
+	if [ $$status = 0 ]; then echo "bitstreams equal at every point"; else echo "bitstreams differ or are missing"; fi; \
+	exit $$status
 
 lock:
 	signoff lock

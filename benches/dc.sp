@@ -57,7 +57,7 @@ vdiff_probe vdiff 0 {vdiff}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(dout) v(ready) v(vdda) v(vddd) v(fs) v(vdiff) i(vdda) i(vddd) i(vrefp_src) i(vrefn_src) i(vcm_src)
+save v(clk) v(dout) v(ready) v(vdda) v(vddd) v(fs) v(vdiff) i(vdda) i(vddd) i(vrefp_src) i(vrefn_src)
 tran 100n $&tstop
 
 * supply power while converting

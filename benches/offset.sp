@@ -5,12 +5,14 @@ Irisum first integrator, input-referred offset from output drift
 * and its drift per pair is 2 a1 Vos.
 
 .param tclk=1953.125n
-.param tstart=2u
-.param tedge8={tstart + 8*tclk}
-.param tfirst={tedge8 + 4.5*tclk}
-.param tstop={tedge8 + 21*tclk}
+.param tstart=0.2u
+.param trelease={tstart + 3*tclk}
+.param tfirst={trelease + 1.5*tclk}
+.param count=4
+.param tstop={tfirst + (2*count - 1.5)*tclk}
 .csparam tclk={tclk}
 .csparam tfirst={tfirst}
+.csparam count={count}
 .csparam tstop={tstop}
 
 vdda vdda 0 {vdd}
@@ -29,20 +31,23 @@ vin_src in_src 0 {vcm}
 rinp in_src vinp 10k
 rinn in_src vinn 10k
 
-* Clock and wake-up sequence as the logic drives them
+* Clock and a shortened wake-up sequence
+* The bias starts 2.1 us before the phases run, longer than its slowest
+* start-up (1.4 us at ss_cold), and the integrators are held for two cycles
+* as in SETTLE.
 vclk_src clk_src 0 pulse(0 {vddd} {tstart} 1n 1n {tclk/2 - 1n} {tclk})
 xbclk clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
-ven_src en_src 0 pwl(0 0 {tstart + 50n} 0 {tstart + 51n} {vddd})
+ven_src en_src 0 pwl(0 0 50n 0 51n {vddd})
 xben en_src 0 0 vddd vddd bias_en sky130_fd_sc_hd__buf_2
-vclken_src clken_src 0 pwl(0 0 {tstart + 5*tclk + 0.3n} 0 {tstart + 5*tclk + 1.3n} {vddd})
+vclken_src clken_src 0 pwl(0 0 {tstart + tclk + 0.3n} 0 {tstart + tclk + 1.3n} {vddd})
 xbclken clken_src 0 0 vddd vddd clk_en sky130_fd_sc_hd__buf_2
-vrst_src rst_src 0 pwl(0 {vddd} {tedge8 + 0.3n} {vddd} {tedge8 + 1.3n} 0)
+vrst_src rst_src 0 pwl(0 {vddd} {trelease + 0.3n} {vddd} {trelease + 1.3n} 0)
 xbrst rst_src 0 0 vddd vddd int_rst sky130_fd_sc_hd__buf_2
 
 * DAC bit toggling 60 ns after each CLK rise, as the comparator does
-vd_src d_src 0 pulse(0 {vdd} {tedge8 + 60n} 1n 1n {tclk - 1n} {2*tclk})
+vd_src d_src 0 pulse(0 {vdd} {trelease + 60n} 1n 1n {tclk - 1n} {2*tclk})
 xbd d_src 0 0 vdda vdda d sky130_fd_sc_hd__buf_2
-vdb_src db_src 0 pulse({vdd} 0 {tedge8 + 60n} 1n 1n {tclk - 1n} {2*tclk})
+vdb_src db_src 0 pulse({vdd} 0 {trelease + 60n} 1n 1n {tclk - 1n} {2*tclk})
 xbdb db_src 0 0 vdda vdda db sky130_fd_sc_hd__buf_2
 
 * First integrator with its clocks, bias and next stage
@@ -54,6 +59,9 @@ xint2 vdda 0 x1p x1n vrefp vrefn vcm x2p x2n d db
 + p1 p1b p1e p1eb p2 p2b p2e p2eb int_rst bias_en ib2 irisum_int2
 ccmp cmp 0 20f
 
+* KLU factors the matrix faster and leaves every tolerance as it was
+.option klu
+
 .control
 set num_threads=1
 save v(x1p) v(x1n)
@@ -61,7 +69,6 @@ tran 2n $&tstop
 
 * x1 in phase 1 of every second cycle
 let x1 = v(x1p) - v(x1n)
-let count = 9
 let samples = vector(count)
 let index = 0
 while index < count

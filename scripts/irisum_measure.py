@@ -124,14 +124,20 @@ def ideal_loop_mean(u, cycles, a1=0.25, c2=0.5, b2=0.25):
     return 2.0 * ones / cycles - 1.0
 
 
+def dc_bitstream(waves, cycles=256):
+    """The counted bits of a dc run and the CLK rises that capture them."""
+    threshold = column(waves, "v(vdda)")[-1] / 2
+    return bitstream(column(waves, "time"), column(waves, "v(clk)"), column(waves, "v(dout)"),
+                     column(waves, "v(ready)"), threshold, cycles)
+
+
 def measure_dc(waves, cycles=256):
     time = column(waves, "time")
     vdd = column(waves, "v(vdda)")[-1]
     threshold = vdd / 2
     full_scale = column(waves, "v(fs)")[-1]
     vdiff = column(waves, "v(vdiff)")[-1]
-    bits, edges = bitstream(time, column(waves, "v(clk)"), column(waves, "v(dout)"),
-                            column(waves, "v(ready)"), threshold, cycles)
+    bits, edges = dc_bitstream(waves, cycles)
     mean = bitstream_mean(bits)
     u = vdiff / full_scale
 
@@ -145,6 +151,26 @@ def measure_dc(waves, cycles=256):
         "ideal_error_pct": abs(ideal_loop_mean(u, cycles) - u) * 100.0,
         "clk_dout_max_ns": slowest * 1e9,
         "clk_dout_min_ns": fastest * 1e9,
+    }
+
+
+def bit_differences(bits, reference):
+    """Indices at which two bitstreams of equal length differ."""
+    bits, reference = np.asarray(bits), np.asarray(reference)
+    if len(bits) != len(reference):
+        raise MeasureError(f"bitstreams of {len(bits)} and {len(reference)} bits")
+    return np.nonzero(bits != reference)[0]
+
+
+def compare_dc(waves, reference_waves, cycles=256):
+    bits, _ = dc_bitstream(waves, cycles)
+    reference, _ = dc_bitstream(reference_waves, cycles)
+    differences = bit_differences(bits, reference)
+    return {
+        "ones": int(bits.sum()),
+        "reference_ones": int(reference.sum()),
+        "differing_bits": len(differences),
+        "first_difference": int(differences[0]) if len(differences) else -1,
     }
 
 
@@ -211,17 +237,29 @@ def measure_wake(waves):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["dc", "wake"])
+    parser.add_argument("bench", choices=["dc", "wake", "compare"])
     parser.add_argument("file", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/BENCH.txt)")
+    parser.add_argument("reference", nargs="?", help="reference dc wrdata file, for compare")
     args = parser.parse_args(argv)
-    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
     try:
-        figures = {"dc": measure_dc, "wake": measure_wake}[args.bench](read_wrdata(path))
+        if args.bench == "compare":
+            if not args.file or not args.reference:
+                raise MeasureError("compare needs a dc wrdata file and a reference one")
+            figures = compare_dc(read_wrdata(args.file), read_wrdata(args.reference))
+        else:
+            path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
+            figures = {"dc": measure_dc, "wake": measure_wake}[args.bench](read_wrdata(path))
     except MeasureError as error:
         print(f"irisum_measure: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # A differing bitstream fails, so make stops on it
+    if args.bench == "compare" and figures["differing_bits"]:
+        print(f"irisum_measure: bitstreams differ, first at bit {figures['first_difference']}",
+              file=sys.stderr)
+        return 2
     return 0
 
 

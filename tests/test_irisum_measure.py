@@ -171,3 +171,68 @@ def test_missing_column_fails(tmp_path):
     del waves["v(fs)"]
     with pytest.raises(measure.MeasureError, match="v\\(fs\\) missing"):
         measure.measure_dc(waves)
+
+
+def test_equal_bitstreams_compare_equal(tmp_path, capsys):
+    bits = [1, 1, 0, 1, 0, 0, 1, 0] * 32
+    fast, reference = tmp_path / "fast.txt", tmp_path / "reference.txt"
+    write_wrdata(fast, waves_for(bits, delay=40e-9))
+    write_wrdata(reference, waves_for(bits, delay=150e-9))
+    print("comparing two equal 256-bit streams")
+    assert measure.main(["compare", str(fast), str(reference)]) == 0
+    out = capsys.readouterr().out
+    assert "differing_bits = 0" in out
+    assert "first_difference = -1" in out
+
+
+def test_one_bit_difference_found_at_its_index(tmp_path, capsys):
+    bits = [1, 0, 0, 1] * 64
+    changed = list(bits)
+    changed[137] = 1 - changed[137]
+    result = measure.compare_dc(waves_for(changed), waves_for(bits))
+    print("one flipped bit:", result)
+    assert result["differing_bits"] == 1
+    assert result["first_difference"] == 137
+    assert result["ones"] == result["reference_ones"] + 1
+
+    fast, reference = tmp_path / "fast.txt", tmp_path / "reference.txt"
+    write_wrdata(fast, waves_for(changed))
+    write_wrdata(reference, waves_for(bits))
+    assert measure.main(["compare", str(fast), str(reference)]) == 2
+    assert "first at bit 137" in capsys.readouterr().err
+
+
+def test_compare_counts_from_ready():
+    # a stream that reaches READY one cycle late is shifted, so it differs
+    bits = [1, 1, 0] * 86
+    late = waves_for([0] + bits, ready_at=1.5 * PERIOD)
+    result = measure.compare_dc(late, waves_for(bits))
+    assert result["differing_bits"] == 0
+    shifted = measure.compare_dc(waves_for([0] + bits), waves_for(bits))
+    assert shifted["first_difference"] == 0
+
+
+def test_compare_missing_file_fails(tmp_path, capsys):
+    reference = tmp_path / "reference.txt"
+    write_wrdata(reference, waves_for([1, 0] * 128))
+    assert measure.main(["compare", str(tmp_path / "absent.txt"), str(reference)]) == 1
+    assert "absent.txt: no such waveform file" in capsys.readouterr().err
+
+
+def test_compare_garbled_file_fails(tmp_path, capsys):
+    fast = tmp_path / "fast.txt"
+    write_wrdata(fast, waves_for([1, 0] * 128))
+    assert measure.main(["compare", str(fast), str(CASES / "garbled.txt")]) == 1
+    assert "garbled.txt:3" in capsys.readouterr().err
+
+
+def test_compare_needs_two_files(tmp_path, capsys):
+    fast = tmp_path / "fast.txt"
+    write_wrdata(fast, waves_for([1, 0] * 128))
+    assert measure.main(["compare", str(fast)]) == 1
+    assert "reference" in capsys.readouterr().err
+
+
+def test_streams_of_unequal_length_fail():
+    with pytest.raises(measure.MeasureError, match="256 and 255 bits"):
+        measure.bit_differences([0] * 256, [0] * 255)
