@@ -29,10 +29,14 @@ proc via24 {x y} { via23 $x $y; via34 $x $y }
 proc horizontal {layer x1 x2 y w} { rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
 proc vertical {layer x y1 y2 w} { rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
 
-# Place a cell with its origin at a point
-proc place {cell x y} {
+# Place a cell with its origin at a point, mirrored in y if asked
+proc place {cell x y {mirror 0}} {
     box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
-    getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
+    if {$mirror} {
+        getcell $cell v child 0 0 parent [on_grid $x]um [on_grid $y]um
+    } else {
+        getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
+    }
 }
 
 # Label a port on metal
@@ -271,7 +275,9 @@ set cell_right [expr {$x + 0.5}]
 
 # List the switches from the top: side N, reset inverter, side P. Side N is
 # on top because gn leaves the array above gp. Each side's two G switches sit
-# together, so that one branch serves both.
+# together, so that one branch serves both. Side N is drawn as the mirror
+# image of side P about the inverter, because any difference in how S, G and
+# L sit next to the phase lines leaves a systematic offset.
 set switches {
     {VREFP dac_n DB D}
     {VREFN dac_n D DB}
@@ -313,18 +319,50 @@ proc is_busy {args} {
     return 0
 }
 
-# Stack the cells from the bottom up
-set y 4.5
-set switch_ys {}
-foreach cell [lreverse $switches] {
-    while {[is_busy [expr {$y + $bar_a_y}] [expr {$y + $bar_b_y}]]} {
-        set y [expr {$y + 0.2}]
+# Stack the cells outwards from the inverter, with the same gap on both sides
+set inverter_index [lsearch $switches inv]
+set side_count [expr {[llength $switches] - 1 - $inverter_index}]
+if {$inverter_index != $side_count} { error "the two sides hold different switch counts" }
+set inverter_y [expr {4.5 + $side_count * $switch_pitch}]
+while 1 {
+    set y_p $inverter_y
+    set y_n $inverter_y
+    set gaps {}
+    for {set d 1} {$d <= $side_count} {incr d} {
+        set gap $switch_pitch
+        while {[is_busy [expr {$y_p - $gap + $bar_a_y}] [expr {$y_p - $gap + $bar_b_y}] \
+                [expr {$y_n + $gap - $bar_a_y}] [expr {$y_n + $gap - $bar_b_y}]]} {
+            set gap [expr {$gap + 0.2}]
+        }
+        set y_p [expr {$y_p - $gap}]
+        set y_n [expr {$y_n + $gap}]
+        lappend gaps $gap
     }
-    set switch_ys [linsert $switch_ys 0 $y]
-    set y [expr {$y + $switch_pitch}]
+    if {$y_p >= 4.5 - 1e-6} break
+    set inverter_y [expr {$inverter_y + 0.2}]
 }
-set column_top [expr {[lindex $switch_ys 0] + 2.3}]
-set column_bottom [expr {[lindex $switch_ys end] - 3.4}]
+puts "irisum_int1: switch gaps outwards from the inverter [lmap gap $gaps {format %.1f $gap}]"
+set switch_ys [list $inverter_y]
+set switch_flip [list 1]
+set y_p $inverter_y
+set y_n $inverter_y
+foreach gap $gaps {
+    set y_p [expr {$y_p - $gap}]
+    set y_n [expr {$y_n + $gap}]
+    set switch_ys [linsert $switch_ys 0 $y_n]
+    lappend switch_ys $y_p
+    set switch_flip [linsert $switch_flip 0 -1]
+    lappend switch_flip 1
+}
+set column_top [expr {[lindex $switch_ys 0] - $bar_a_y + 0.1}]
+set column_bottom [expr {[lindex $switch_ys end] + $bar_a_y + 0.1}]
+
+# Draw the cells from the inverter outwards, so that on each side the G switch
+# next to the inverter takes the trunk and the other one joins its branch
+set draw_order [list $inverter_index]
+for {set d 1} {$d <= $side_count} {incr d} {
+    lappend draw_order [expr {$inverter_index - $d}] [expr {$inverter_index + $d}]
+}
 
 # Draw the rails and the n-well strip
 rect m1 [expr {$switch_x + $rail_vss_x1}] $column_bottom [expr {$switch_x + $rail_vss_x2}] $column_top
@@ -357,8 +395,11 @@ proc to_bus {net x y} {
     lappend ::bus_points($net) $y
 }
 
-# Draw each switch cell
-foreach cell $switches y0 $switch_ys {
+# Draw each switch cell, y offsets mirrored on side N
+foreach index $draw_order {
+    set cell [lindex $switches $index]
+    set y0 [lindex $switch_ys $index]
+    set f [lindex $switch_flip $index]
     set x0 $switch_x
     set xp [expr {$x0 + $pfet_offset}]
     if {$cell eq "inv"} {
@@ -386,31 +427,31 @@ foreach cell $switches y0 $switch_ys {
         continue
     }
     lassign $cell net_a net_b on onb
-    place $switch_n_cell $x0 $y0
-    place $switch_p_cell $xp $y0
+    place $switch_n_cell $x0 $y0 [expr {$f < 0}]
+    place $switch_p_cell $xp $y0 [expr {$f < 0}]
 
     # Join terminal B, nfet right and pfet left
-    rect m1 [expr {$x0 + 0.105}] [expr {$y0 + $bar_b_y}] [expr {$x0 + 0.335}] [expr {$y0 - 0.6}]
-    rect m1 [expr {$xp - 0.435}] [expr {$y0 + $bar_b_y}] [expr {$xp - 0.205}] [expr {$y0 - 1.1}]
-    rect m1 [expr {$x0 + 0.105}] [expr {$y0 + $bar_b_y - 0.16}] [expr {$xp - 0.205}] [expr {$y0 + $bar_b_y + 0.16}]
+    rect m1 [expr {$x0 + 0.105}] [expr {$y0 + $f * $bar_b_y}] [expr {$x0 + 0.335}] [expr {$y0 - $f * 0.6}]
+    rect m1 [expr {$xp - 0.435}] [expr {$y0 + $f * $bar_b_y}] [expr {$xp - 0.205}] [expr {$y0 - $f * 1.1}]
+    rect m1 [expr {$x0 + 0.105}] [expr {$y0 + $f * $bar_b_y - 0.16}] [expr {$xp - 0.205}] [expr {$y0 + $f * $bar_b_y + 0.16}]
 
     # Join terminal A, nfet left and pfet right
-    rect m1 [expr {$x0 - 0.335}] [expr {$y0 + $bar_a_y}] [expr {$x0 - 0.105}] [expr {$y0 - 0.6}]
-    rect m1 [expr {$xp + 0.205}] [expr {$y0 + $bar_a_y}] [expr {$xp + 0.435}] [expr {$y0 - 1.1}]
-    rect m1 [expr {$x0 - 0.335}] [expr {$y0 + $bar_a_y - 0.16}] [expr {$xp + 0.435}] [expr {$y0 + $bar_a_y + 0.16}]
+    rect m1 [expr {$x0 - 0.335}] [expr {$y0 + $f * $bar_a_y}] [expr {$x0 - 0.105}] [expr {$y0 - $f * 0.6}]
+    rect m1 [expr {$xp + 0.205}] [expr {$y0 + $f * $bar_a_y}] [expr {$xp + 0.435}] [expr {$y0 - $f * 1.1}]
+    rect m1 [expr {$x0 - 0.335}] [expr {$y0 + $f * $bar_a_y - 0.16}] [expr {$xp + 0.435}] [expr {$y0 + $f * $bar_a_y + 0.16}]
 
-    via12 [expr {$x0 + 1.6}] [expr {$y0 + $bar_b_y}]
-    via12 [expr {$x0 + 1.6}] [expr {$y0 + $bar_a_y}]
-    to_trunk $net_b [expr {$x0 + 1.6}] [expr {$y0 + $bar_b_y}]
-    to_trunk $net_a [expr {$x0 + 1.6}] [expr {$y0 + $bar_a_y}]
+    via12 [expr {$x0 + 1.6}] [expr {$y0 + $f * $bar_b_y}]
+    via12 [expr {$x0 + 1.6}] [expr {$y0 + $f * $bar_a_y}]
+    to_trunk $net_b [expr {$x0 + 1.6}] [expr {$y0 + $f * $bar_b_y}]
+    to_trunk $net_a [expr {$x0 + 1.6}] [expr {$y0 + $f * $bar_a_y}]
 
     # Take the gates out to the bus
-    rect m1 [expr {$x0 - 0.16}] [expr {$y0 + 0.505}] [expr {$x0 + 0.16}] [expr {$y0 + 0.98}]
-    via12 $x0 [expr {$y0 + $gate_n_y}]
-    to_bus $on $x0 [expr {$y0 + $gate_n_y}]
-    rect m1 [expr {$xp - 0.16}] [expr {$y0 + 1.025}] [expr {$xp + 0.16}] [expr {$y0 + 1.4}]
-    via12 $xp [expr {$y0 + $gate_p_y}]
-    to_bus $onb $xp [expr {$y0 + $gate_p_y}]
+    rect m1 [expr {$x0 - 0.16}] [expr {$y0 + $f * 0.505}] [expr {$x0 + 0.16}] [expr {$y0 + $f * 0.98}]
+    via12 $x0 [expr {$y0 + $f * $gate_n_y}]
+    to_bus $on $x0 [expr {$y0 + $f * $gate_n_y}]
+    rect m1 [expr {$xp - 0.16}] [expr {$y0 + $f * 1.025}] [expr {$xp + 0.16}] [expr {$y0 + $f * 1.4}]
+    via12 $xp [expr {$y0 + $f * $gate_p_y}]
+    to_bus $onb $xp [expr {$y0 + $f * $gate_p_y}]
 }
 
 # Draw the channel tracks out to the trunks, the outputs to the left
@@ -451,9 +492,12 @@ foreach net $band_left {
     set band_y($net) $y
     set y [expr {$y - 0.9}]
 }
+# Keep the phase tracks well below the G runs. The gp run passes over the
+# phase drops on its way to its trunk and gn's does not, so at the usual
+# spacing gp alone picks up about 20 aF from P1.
 set band_y(gn) -1.8
-set band_y(gp) [expr {$band_y(gn) - 2.0}]
-set y [expr {$band_y(gp) - 1.5}]
+set band_y(gp) [expr {$band_y(gn) - 1.0}]
+set y [expr {$band_y(gp) - 3.5}]
 foreach net $band_right {
     set band_y($net) $y
     set y [expr {$y - 0.9}]
