@@ -125,7 +125,12 @@ cases C1 and C2, and a review of the first landing added R12 to R18.
      - A configuration of kind analog for irisum_int1 with its layout and
        the charge_transfer row on the extracted netlist, with a planted
        layout fault, and CI running every configuration in signoff/.
-     - Not built yet. Listed in ``signoff/pending`` until the layout lands.
+     - ``signoff/irisum_int1.toml``: drc, lvs and the charge_transfer row
+       on the extracted netlist at tt, ss_cold and ff_hot, with the G and S
+       capacitance printed beside it, and the planted fault
+       ``tests/faults/int1_ci_unit_swapped.patch`` caught by lvs. Every
+       whole-circuit and block bench of ``signoff/irisum.toml`` that holds
+       irisum_int1 or irisum_ota1 simulates their extraction.
    * - R12
      - READY and the integrator reset release came from flip-flops on one
        CLK edge, and READY led the release by 2.3 ps at ff_hot until it was

@@ -22,6 +22,26 @@ READY and INT_RST came from two flip-flops on the same CLK edge, and at ff_hot R
 
 The dc bench with a 2 ns output step and reltol 1e-4 had not finished 266 cycles after 20 minutes at tt. Most of the time went into device evaluation of about 700 transistors, a third of them in the wake-up logic's kit cells, at five Newton iterations a step. The dc bench now uses a 100 ns output step and reltol 1e-3, which the bitstream allows because it depends only on the state settled at the end of each phase. The truncation tolerance could not be loosened (see the flip-flop note above), so a dc run still takes about half an hour of one core, three times the 10 minutes that Irisum architecture allows (Benches and rows). The block benches that measure small charges (cte, offset) keep reltol 1e-4.
 
+A profile of the first 30 cycles of a dc run at ss_cold and +0.8 FS (ngspice `rusage all`, schematic core) took 142 s of CPU time: 11,449 accepted and 4,195 rejected time points, about four Newton iterations a point, 67% of the time in device evaluation, 18% in matrix factoring. The rejections come from the truncation error, not from Newton failures (raising itl4 from 10 to 40 changed nothing). A running cycle takes about 412 points: about 120 around the two CLK edges, where the kit flip-flops and the clock generator switch, and about 300 in the phase sequences, the comparator's regeneration and the DAC kick. The step is set by the charge tolerance of the small kit-cell nodes.
+
+The faster settings tried on those 30 cycles, with the CPU time of each:
+
+| Setting | CPU time | Result |
+|---|---|---|
+| today's deck | 142 s | edge table right |
+| KLU | 113 s | same first 20 bits as today's deck |
+| KLU, bypass=1 | 79 s | 5 of the first 20 bits changed |
+| KLU, trtol=7 | 54 s | edge table right at ss_cold, but the flip-flops missed edges at tt before |
+| KLU, chgtol 1e-13 | 79 s | READY one cycle early at ff_hot |
+| KLU, reltol 3e-3 | 82 s | edge table right at ss_cold only |
+| abstol 1e-9, vntol 1e-4, chgtol 1e-12 | 33 s | READY one cycle early |
+| chgtol 1e-13 with short steps forced on each CLK rise | 71 s (12.9 min for the whole run) | 46 of 256 bits differ from the reltol 1e-4 run, and READY came one cycle late in the wake bench at ss_cold |
+| reltol 1e-4, KLU | 241 s | equal to the reltol 1e-4 run over 20 bits |
+
+The tolerance failures are hold races in the wake-up logic's kit flip-flops, which the solver's step error decides (at ff_hot with chgtol 3e-13, state_0 took the new synchroniser value on the same edge). Options changed by `stop`, `option` and `resume` in the middle of a run had no effect.
+
+No setting passes the acceptance rule of the plan, which keeps a faster setting only where its 256-bit stream equals a reltol 1e-4 run's. Today's deck itself fails it: at ss_cold and +0.8 FS its stream differs from the reference from the first bit. The first decision after int_rst falls sees less than 0.2 uV at the comparator, so the solver's error decides it, and every later bit follows from it. Only the count of ones agrees (230 of 256 in every run at ss_cold, +0.8 FS). The whole-circuit decks therefore keep their settings and do not take KLU either, because no setting can be shown to pass the rule. The offset bench now releases the integrators at CLK edge 3, 2.1 us after the bias starts (its slowest start-up is 1.42 us), and fits 4 samples instead of 9. It keeps its tolerances, reads 0.24660 mV against 0.24638 mV for the old deck on the same extracted sample at tt, and takes 45 to 62 s a sample instead of 171 s. The dc run stays at 26.5 minutes of one core at ss_cold on the extracted core, and cpu_budget stays in `signoff/pending`. Two routes remain: hold D at a known level until READY, so the first decision no longer depends on numerical noise, and a two-stage run that loosens trtol once the wake-up logic is static after READY.
+
 ## OTA1 and OTA2
 
 ### Transmission gates near VCM at ss_cold
@@ -151,3 +171,9 @@ Magic's sky130 extraction counts metal4 over metal3 through each MIM unit as ext
 ### G over its wiring budget
 
 The first drawn core carried about 60 fF of wiring on each G against the plan's 40 fF (83.3 and 84.7 fF in all, of which 23.7 fF is the Ch units' own plate parasitics). OTA1's INP and INN stubs sat at its left end, so each G ran back about 80 um under the array, and about 21 fF came from OTA1's own input wiring beside vbn, tail and foldp.
+
+OTA1's inputs now leave at the right end of its top edge, where G comes down from the array, and each G trunk runs straight down to its stub. The extraction reads 62.4 fF on gp and 62.8 fF on gn in all, so 38.7 and 39.1 fF of wiring (extracted by the layout scripts of this landing, `signoff/irisum_int1.toml`).
+
+### Offset from clock lines that the two sides saw differently
+
+With G shortened, the offset row on the extracted core read 0.20 to 0.78 mV (3 sigma about the mean of 30 samples at tt), where the schematic reads -0.27 to +0.29 mV. The first drawn core had read -0.04 to +0.48 mV. The extraction showed S, G and L of side P coupled to the phase lines by up to 100 aF more or less than side N (S to P2E 116 against 211 aF, G to P1E 216 against 116 aF), and 100 aF of a 1.8 V edge is about 0.2 mV input-referred on Cs. The switch cells of both sides were drawn in one orientation, although side P lies below the reset inverter and side N above it, so the bars at S, G and L of one side faced the neighbouring cell's gate lines and those of the other side faced away. Side N is now drawn as the mirror image of side P about the inverter, and each coupling of S, G and L to a phase line matches within 14 aF. The row then read -0.23 to +0.34 mV (`signoff sim` of the offset bench, extracted core).
