@@ -320,6 +320,32 @@ proc abba {n} {
     return $out
 }
 
+# Place a current source whose fingers feed two nodes in ABBA order, then
+# the cascode pair beside it, six units interdigitated the same way
+proc folded_pair {x y source cascode rail fingers source_gate cascode_gate node_a node_b} {
+    set nets [list $rail]
+    foreach side [abba $fingers] {
+        lappend nets [expr {$side eq "A" ? $node_a : $node_b}] $rail
+    }
+    set dev [place_mos $source $x $y]
+    strips $dev $nets
+    gate $dev $source_gate
+    set x [expr {[dict get $dev right] + 1.0}]
+    set first {}
+    foreach side [abba 6] {
+        set dev [place_mos $cascode $x $y]
+        if {$side eq "A"} {
+            strips $dev [list $node_a OUTN $node_a]
+        } else {
+            strips $dev [list $node_b OUTP $node_b]
+        }
+        if {$first eq ""} {set first $dev}
+        set x [expr {[dict get $dev right] + 0.4}]
+    }
+    gate $first $cascode_gate $dev
+    return [list $x $dev]
+}
+
 # Row 1: bias mirror, sinks and NMOS cascodes
 set y_tap1 0.3
 set y1 1.5
@@ -328,26 +354,7 @@ lassign [row $xstart $y1 [list \
     [list $k_n22 {VSS ncas0} vbn 0.7] \
     [list $k_n21 {ncas1 vcp} IB 0.7] \
     [list $k_n22 {VSS ncas1} vbn 1.0]]] x devs
-set nets {VSS}
-foreach side [abba 6] {
-    lappend nets [expr {$side eq "A" ? "sinkn" : "sinkp"}] VSS
-}
-set dev [place_mos $k_ns $x $y1]
-strips $dev $nets
-gate $dev cmfbg
-set x [expr {[dict get $dev right] + 1.0}]
-set first {}
-foreach side [abba 6] {
-    set dev [place_mos $k_nc $x $y1]
-    if {$side eq "A"} {
-        strips $dev {sinkn OUTN sinkn}
-    } else {
-        strips $dev {sinkp OUTP sinkp}
-    }
-    if {$first eq ""} {set first $dev}
-    set x [expr {[dict get $dev right] + 0.4}]
-}
-gate $first IB $dev
+lassign [folded_pair $x $y1 $k_ns $k_nc VSS 6 cmfbg IB sinkn sinkp] x dev
 set x_row1 $x
 tap p $xstart $x_row1 $y_tap1 VSS
 set top1 [expr {[dict get $dev pcy2] + 0.3}]
@@ -448,26 +455,7 @@ set y3 [expr {$y_tap3 + 1.0}]
 lassign [row $xstart $y3 [list \
     [list $k_p42 {VDDA pcas0} vbp 0.7] \
     [list $k_p41 {pcas0 vbp} vcp 1.0]]] x devs
-set nets {VDDA}
-foreach side [abba 12] {
-    lappend nets [expr {$side eq "A" ? "foldn" : "foldp"}] VDDA
-}
-set dev [place_mos $k_ps $x $y3]
-strips $dev $nets
-gate $dev vbp
-set x [expr {[dict get $dev right] + 1.0}]
-set first {}
-foreach side [abba 6] {
-    set dev [place_mos $k_pc $x $y3]
-    if {$side eq "A"} {
-        strips $dev {foldn OUTN foldn}
-    } else {
-        strips $dev {foldp OUTP foldp}
-    }
-    if {$first eq ""} {set first $dev}
-    set x [expr {[dict get $dev right] + 0.4}]
-}
-gate $first vcp $dev
+lassign [folded_pair $x $y3 $k_ps $k_pc VDDA 12 vbp vcp foldn foldp] x dev
 set x_row3 $x
 tap n $xstart $x_row3 $y_tap3 VDDA
 set top3 [expr {[dict get $dev pcy2] + 0.3}]
