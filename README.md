@@ -10,7 +10,9 @@ The loop is a scaled Boser-Wooley structure with two delaying integrators,
 run from a 512 kHz clock (oversampling ratio 128). The first integrator
 samples the input against a stored virtual ground (correlated double
 sampling), which cancels its OTA's offset and leaves the OTA's finite-gain
-error second order.
+error second order. The first integrator and its OTA are drawn in Magic
+from Tcl scripts, checked by DRC and LVS, and every bench that holds them
+simulates their extracted netlist.
 
 ```
             10 k                 x1                  x2
@@ -24,46 +26,75 @@ error second order.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/irisum.toml` on the
-schematic netlists (hand-written blocks, kit devices, estimated wire loads,
-no extracted layout) at the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
--20 C, high R and C) and ff_hot (1.98 V, 105 C, low R and C). No model
-figure exists yet. The run ended in SIGNOFF OPEN, with 17 of 22 rows met and
-the other 5 on the pending list.
+Every figure below comes from one clean-clone run of `bash .ci/run` (commit
+d1c1904), which ran `signoff run` on both configurations at the corners tt
+(1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C) and ff_hot (1.98 V,
+105 C, low R and C). irisum_int1 and irisum_ota1 were simulated from their
+extracted layout (capacitance only) in every bench that holds them (dc, wake,
+sleep, cte, offset, ota1_loop). Every other block was simulated from its
+hand-written schematic with estimated wire loads. No model figure exists yet.
+`signoff/irisum.toml` ended in SIGNOFF OPEN, with 17 of 22 rows met and the
+other 5 on the pending list. In that run `signoff/irisum_int1.toml` passed DRC,
+LVS, extraction, its charge_transfer row and its planted fault, and failed
+only on four unbounded goals that no run could see, which were then removed
+(a second clean-clone run of the whole of CI was started after that change).
 
-| Row | Limit | Worst (corner) | Other corners |
-|---|---|---|---|
-| dc_mean_typical, 256-cycle mean error at -0.5 FS | at most 2% FS | 0% (tt) | |
-| dc_mean, 256-cycle mean error at +0.8 FS | at most 2% FS | 0.31% (every corner) | |
-| charge_transfer, largest step at 55% CLK duty | at most 0.1% | 0.0020% (ss_cold) | 0.00093% tt, 0.00018% ff_hot |
-| offset, input-referred, 30 mismatch samples | within 0.5 mV | -0.27 to +0.29 mV, 3 sigma about the mean (tt) | samples -0.20 to +0.18 mV |
-| active_power | at most 60 uW | 31.8 uW (tt) | 22.0 uW ss_cold, 48.3 uW ff_hot, at +0.8 FS |
-| powerdown_current, from VDDA | at most 1 uA | 0.020 uA (ff_hot) | 0.009 uA tt, 0.007 uA ss_cold |
-| parked, integrator outputs from VCM asleep | at most 20 mV | 0.0005 mV (ff_hot) | |
-| enable_to_ready | at most 20 us | 15.58 us (ss_cold) | 15.58 us tt and ff_hot |
-| ready_order, least margin | at least 0 us | 0.000059 us (ff_hot) | 0.000085 us tt, 0.00018 us ss_cold |
-| bias_startup, to 5% of final current | at most 6 us | 1.42 us (ss_cold) | 0.75 us tt, 0.57 us ff_hot |
-| bias_started, IB1 | at least 0.1 uA | 0.385 uA (ss_cold) | 0.499 uA tt, 0.690 uA ff_hot |
-| ota1_dm_phase_margin | at least 60 deg | 83.1 deg (ss_cold) | |
-| ota1_cm_phase_margin | at least 45 deg | 89.8 deg (ff_hot) | |
-| ota2_dm_phase_margin | at least 60 deg | 83.4 deg (ff_hot) | |
-| ota2_cm_phase_margin | at least 45 deg | 84.3 deg (ff_hot) | |
-| logic_bench, wake-up RTL testbench failures | 0 | 0 | |
-| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | |
-| powerdown_current_stretch | at most 0.2 uA | 0.020 uA (ff_hot) | stretch, met |
-| sndr, sndr_stretch, model_agreement | | not measured | the model is not built yet |
-| logic_route, logic_setup_slack, logic_hold_slack | | not measured | the OpenROAD flow is not run yet |
+| Row | Limit | Worst (corner) | Other corners | Netlist |
+|---|---|---|---|---|
+| dc_mean_typical, 256-cycle mean error at -0.5 FS | at most 2% FS | 0% (tt) | | extracted core |
+| dc_mean, 256-cycle mean error at +0.8 FS | at most 2% FS | 0.47% (tt, ff_hot) | 0.31% ss_cold | extracted core |
+| charge_transfer, largest step at 55% CLK duty | at most 0.1% | 0.0055% (ss_cold) | 0.0021% tt, 0.00080% ff_hot | extracted core |
+| offset, input-referred, 30 mismatch samples | within 0.5 mV | -0.23 to +0.34 mV, 3 sigma about the mean (tt) | samples -0.09 to +0.30 mV | extracted core |
+| active_power | at most 60 uW | 33.0 uW (tt) | 23.0 uW ss_cold, 49.7 uW ff_hot, at +0.8 FS | extracted core |
+| powerdown_current, from VDDA | at most 1 uA | 0.019 uA (ff_hot) | 0.009 uA tt, 0.007 uA ss_cold | extracted core |
+| parked, integrator outputs from VCM asleep | at most 20 mV | 0.0045 mV (ss_cold) | | extracted core |
+| enable_to_ready | at most 20 us | 15.58 us (ss_cold) | 15.58 us tt and ff_hot | extracted core |
+| ready_order, least margin | at least 0 us | 1.953 us (tt, ss_cold) | 1.953 us ff_hot | extracted core |
+| bias_startup, to 5% of final current | at most 6 us | 1.42 us (ss_cold) | 0.56 us at best | schematic |
+| bias_started, IB1 | at least 0.1 uA | 0.385 uA (ss_cold) | 0.690 uA at most | schematic |
+| ota1_dm_phase_margin | at least 60 deg | 80.6 deg (ss_cold) | up to 84.7 deg | extracted OTA1 |
+| ota1_cm_phase_margin | at least 45 deg | 95.0 deg (ff_hot) | up to 119.7 deg | extracted OTA1 |
+| ota2_dm_phase_margin | at least 60 deg | 83.4 deg (ff_hot) | | schematic |
+| ota2_cm_phase_margin | at least 45 deg | 84.3 deg (ff_hot) | | schematic |
+| logic_bench, wake-up RTL testbench failures | 0 | 0 | | RTL |
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | | RTL |
+| powerdown_current_stretch | at most 0.2 uA | 0.019 uA (ff_hot) | stretch, met | extracted core |
+| sndr, sndr_stretch, model_agreement | | not measured | the model is not built yet | |
+| logic_route, logic_setup_slack, logic_hold_slack | | not measured | the OpenROAD flow is not run yet | |
 
 Other figures of the same run: the cte bench reads a DC gain from VIN to x1
-of 0.2499 at every corner (Cs/Ci = 0.25). The dc bench reads DOUT 16.4 to
-16.5 ns after CLK rises at ff_hot and 38.4 to 38.9 ns at ss_cold, and the
-ideal loop's own 256-cycle error from reset is 0.78% FS at -0.5 FS and
-0.31% at +0.8 FS. The reference pins carry 0.24 uA each at tt, -0.5 FS,
-apart from the supplies. VDDA draws 17.6 uA at tt while converting.
+of 0.2499 at every corner (Cs/Ci = 0.25). The dc bench reads DOUT 18.1 to
+18.2 ns after CLK rises at ff_hot and 41.5 to 41.8 ns at ss_cold, and the
+ideal loop's own 256-cycle error is 0.78% FS at -0.5 FS and 0.31% at
++0.8 FS. The reference pins carry 0.25 uA each at tt, -0.5 FS, apart from
+the supplies. VDDA draws 18.2 uA and VDDD 0.07 uA at tt while converting. In
+the wake bench READY rises at edge 8 and the integrators are released at
+edge 7, so ready_order reads one clock period less the latest settling. The
+sleep bench's worst case is CLK running from reset (copy a), and with CLK
+stopped high or low after ENABLE falls, VDDA draws 0.4 to 9 nA. The planted
+start-up fault (tests/faults/bias_kick_polarity.patch) was caught by
+bias_started at every corner.
 
-The ready_order margin is one gate delay (59 ps at ff_hot), because READY
-and the integrator reset come from flip-flops on the same CLK edge and READY
-is gated by the reset flip-flop.
+### Drawn core
+
+irisum_int1 is one Magic cell of 192.4 x 223.6 um (43,018 um2) with
+irisum_ota1 (147.3 x 51.7 um, 7,622 um2) inside it. The capacitor array of
+52 units and its dummy ring is placed in point-symmetric pairs about its
+centre, and side N of the switch column is drawn as the mirror image of
+side P. The figures come from the same run of `signoff/irisum_int1.toml`.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation in either cell |
+| LVS | irisum_int1 151 devices and 22 ports, irisum_ota1 57 devices and 14 ports, matched |
+| charge_transfer on the extraction | 0.0055% at ss_cold, 0.0021% tt, 0.00078% ff_hot |
+| Capacitance on G, side P and N | 62.4 and 62.8 fF in all, of which 23.7 fF is the Ch units' own plate parasitics, so 38.7 and 39.1 fF of wiring against 40 fF |
+| Capacitance on S, side P and N | 114.4 and 105.8 fF in all, about 52 and 43 fF of wiring against 60 fF |
+| Planted layout fault (tests/faults/int1_ci_unit_swapped.patch) | caught by lvs |
+
+The picture doc/irisum_int1_layout.png shows the drawn core. The crossed
+corners (slow and cold, fast and hot at low supply, passives against
+transistors) are in doc/crossings.md, where no row is missed.
 
 ## Pins
 
@@ -92,14 +123,17 @@ the differential input divided by full scale.
 | benches/ | ngspice testbenches, one for each figure of the specification |
 | scripts/ | Python measurements of the benches' waveforms |
 | model/ | The charge-bookkeeping model of the first integrator's phase table |
-| tests/ | Tests of the measurements and the phase table, test inputs in tests/cases/, and the wake-up RTL testbench in tests/rtl/ |
-| signoff/ | The sign-off configuration, the locked copy of the limits, and the pending list |
-| doc/ | Design review table and failure notes |
+| layout/ | Magic Tcl scripts that draw irisum_ota1 and irisum_int1 from the kit's device generators |
+| tests/ | Tests of the measurements and the phase table, test inputs in tests/cases/, planted faults in tests/faults/, and the wake-up RTL testbench in tests/rtl/ |
+| signoff/ | The two sign-off configurations (the whole modulator, and the drawn core of kind analog), the locked copies of the limits, and the pending list |
+| crossings/ | The crossed-corner configuration, outside signoff/ so that CI does not run it |
+| doc/ | Design review table, failure notes, the crossed-corner table and a picture of the drawn core |
 
 ## Using it
 
 The project needs the `signoff` command of this machine, with ngspice,
-Yosys, Icarus Verilog and the SKY130 PDK under `PDK_ROOT`. Only a run whose
+Yosys, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 PDK under
+`PDK_ROOT`. Only a run whose
 last line is `SIGNOFF PASS` is signed off. Everything that is not met or not
 built yet is listed in `signoff/pending`, and until that list is empty a run
 ends in `SIGNOFF OPEN`.
@@ -109,10 +143,13 @@ Set up the Python packages and run the tests:
     python3 -m pip install -r requirements.txt
     make netlist test rtl
 
-Run the whole modulator at the typical corner, then every check:
+Draw the core, run the whole modulator at the typical corner, then every
+check of the modulator and of the drawn core:
 
+    make layout                      # build/layout/irisum_ota1.gds and irisum_int1.gds
     make sim BENCH=dc CORNER=tt      # signoff sim signoff/irisum.toml dc --corner tt
     make signoff                     # signoff run signoff/irisum.toml
+    signoff run signoff/irisum_int1.toml
 
 `bash .ci/run` does all of this from a clean clone.
 
@@ -122,27 +159,43 @@ phase 2), clkgen (non-overlap, early-phase lead, duty), wake_logic (the
 kit-cell wake-up netlist through its edge table) and g_drift (6000 cycles of
 irisum_int1 at ff_hot). Run one with `make sim BENCH=comp CORNER=ss_cold`,
 and the long one with `make g-drift`, which takes about two hours. Its last
-run on the schematic held G's common mode between -1.9 and +3.9 mV of VCM
+run, on the schematic before the core was drawn, held G's common mode between -1.9 and +3.9 mV of VCM
 over 6000 cycles at ff_hot. `make netlist` rebuilds
 `spice/irisum_wake.spice` from `rtl/irisum_wake.sv`, and CI fails if the
 committed file differs.
 
+Three longer runs stay outside CI. `make crossings` runs each block's
+shortest bench at the crossed corners (doc/crossings.md has the table of its
+last run). `make bitstream-check` compares the dc deck's bitstreams at tt and
+ss_cold, +0.8 and -0.5 FS, with the same deck at reltol 1e-4 (about 3 hours
+on three cores). The target as a whole has not been run. Its reference runs
+were made by hand at ss_cold, +0.8 and -0.5 FS, and at +0.8 FS today's deck
+differs from the reference from the first bit, compared over 20 bits
+(doc/failures.md, Whole-circuit run too slow). `make layout-picture` redraws doc/irisum_int1_layout.png from the
+built layout with scripts/layout_png.py.
+
 ## Long runs
 
-The whole-circuit dc run is the longest. In the run above, with the eight
-cores each running one simulation, each bench took this long on one core:
+The whole-circuit dc run is the longest. The times below are the wall times
+of each run in the clean-clone run above, with `signoff run` keeping the
+eight cores busy, so one run had about one core. The whole of `bash .ci/run`
+took 45 minutes (2699 s), of which the spec group of `signoff/irisum.toml`
+took 38 minutes.
 
-| Bench | Runs in `signoff run` | Time of one run |
-|---|---|---|
-| dc | 4 (tt twice, ss_cold, ff_hot) | 34 to 37 min (ss_cold 37 min) |
-| wake | 3 | 6.4 to 6.8 min |
-| offset | 30 (tt, mismatch) | 2.3 to 2.4 min |
-| cte | 3 | 4.1 to 4.6 min |
-| sleep | 3 | 0.8 to 0.9 min |
-| startup, ota1_loop, ota2_loop, wake_rtl | 3, 3, 3, 1 | under 10 s |
+| Bench | Runs in `signoff run` | Time of one run | Target of Irisum architecture (CPU budget of CI) |
+|---|---|---|---|
+| dc | 4 (tt twice, ss_cold, ff_hot) | 34 to 38 min | 10 min |
+| wake | 3 | 5.8 to 6.8 min | 4 min |
+| sleep | 3 (three copies each) | 8.0 to 8.8 min | 4 min |
+| offset | 30 (tt, mismatch) | 0.8 to 1.2 min | 1 min |
+| cte | 3 in each configuration | 5.6 to 6.2 min | 4.4 min |
+| startup, ota1_loop, ota2_loop, wake_rtl | 3, 3, 3, 1 | under 15 s | |
+| irisum_int1.toml: layout, DRC, LVS, extraction | 1 | under 1 min | 5 min |
+| faults | 2 (start-up on its row, layout on lvs) | 15 s and 2 s | |
 
-The dc run misses the budget of 10 minutes of one core at ss_cold that
-Irisum architecture sets (Benches and rows) by
-a factor of 3.7, and the whole run takes about 250 core-minutes (37 minutes
-on 8 cores). The solver settings that it needs are explained in
-doc/failures.md. This stands in signoff/pending as cpu_budget.
+Measured alone on one core, a dc run takes 26.5 minutes at ss_cold on the
+extracted core, and wake 4.1 to 4.5 minutes a corner. The dc run misses its
+10 minutes by a factor of 2.7. No faster solver setting passes the rule of an
+equal 256-bit stream, which today's deck itself fails, because the first
+decision after the release sees almost no input (doc/failures.md,
+Whole-circuit run too slow). This stands in signoff/pending as cpu_budget.
