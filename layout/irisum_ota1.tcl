@@ -223,16 +223,16 @@ proc tracks {name} {
     }
 }
 
+# Diffusion and contact layers of a substrate (p) or well (n) tap
+proc tap_layers {kind} {
+    if {$kind eq "p"} {return {psd psc}}
+    return {nsd nsc}
+}
+
 # Tap strips in local interconnect, tied at the spine by an mcon
 proc tap {kind x1 x2 y {net ""}} {
     global spine_x
-    if {$kind eq "p"} {
-        set diff psd
-        set cont psc
-    } else {
-        set diff nsd
-        set cont nsc
-    }
+    lassign [tap_layers $kind] diff cont
     rect $diff [expr {$x1 - 0.12}] [expr {$y - 0.12}] [expr {$x2 + 0.12}] [expr {$y + 0.29}]
     rect $cont $x1 $y $x2 [expr {$y + 0.17}]
     rect locali [expr {$x1 - 0.08}] $y [expr {$x2 + 0.08}] [expr {$y + 0.17}]
@@ -244,13 +244,7 @@ proc tap {kind x1 x2 y {net ""}} {
 }
 
 proc vtap {kind x y1 y2} {
-    if {$kind eq "p"} {
-        set diff psd
-        set cont psc
-    } else {
-        set diff nsd
-        set cont nsc
-    }
+    lassign [tap_layers $kind] diff cont
     rect $diff [expr {$x - 0.205}] [expr {$y1 - 0.12}] [expr {$x + 0.205}] [expr {$y2 + 0.12}]
     rect $cont [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
     rect locali [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
