@@ -167,7 +167,7 @@ committed file differs.
 Three longer runs stay outside CI. `make crossings` runs each block's
 shortest bench at the crossed corners (doc/crossings.md has the table of its
 last run). `make bitstream-check` compares the dc deck's bitstreams at tt and
-ss_cold, +0.8 and -0.5 FS, with the same deck at reltol 1e-4 (about 3 hours
+ss_cold, +0.8 and -0.5 FS, with the same deck at reltol 1e-4 (about 2.5 hours
 on three cores). The target as a whole has not been run. Its reference runs
 were made by hand at ss_cold, +0.8 and -0.5 FS, and at +0.8 FS today's deck
 differs from the reference from the first bit, compared over 20 bits
