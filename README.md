@@ -37,7 +37,7 @@ hand-written schematic with estimated wire loads. No model figure exists yet.
 other 5 on the pending list. In that run `signoff/irisum_int1.toml` passed DRC,
 LVS, extraction, its charge_transfer row and its planted fault, and failed
 only on four unbounded goals that no run could see, which were then removed
-(a second clean-clone run of the whole of CI after that change again ended `signoff/irisum.toml` in SIGNOFF OPEN with 17 of 22 rows, and passed DRC, LVS and extraction of the drawn core; its extracted cte runs were still going when this was written).
+(a second clean-clone run of the whole of CI after that change, commit 77c4afb, exited 0 in 3029 s: `signoff/irisum.toml` again SIGNOFF OPEN with 17 of 22 rows, `signoff/irisum_int1.toml` SIGNOFF PASS).
 
 | Row | Limit | Worst (corner) | Other corners | Netlist |
 |---|---|---|---|---|
