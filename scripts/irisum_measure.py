@@ -113,15 +113,25 @@ def drift_per_cycle(samples):
     return np.polyfit(cycles, samples, 1)[0]
 
 
-def ideal_loop_mean(u, cycles, a1=0.25, c2=0.5, b2=0.25):
-    """256-cycle mean of the ideal scaled Boser-Wooley loop from reset."""
+def ideal_loop_bits(inputs, a1=0.25, c2=0.5, b2=0.25):
+    """Decisions (0 or 1) of the ideal scaled Boser-Wooley loop from reset, one an input."""
     x1 = x2 = 0.0
-    ones = 0
-    for _ in range(cycles):
+    bits = np.empty(len(inputs), dtype=np.int64)
+    for index, u in enumerate(inputs):
         v = 1.0 if x2 >= 0 else -1.0
-        ones += v > 0
+        bits[index] = v > 0
         x1, x2 = x1 + a1 * (u - v), x2 + c2 * x1 - b2 * v
-    return 2.0 * ones / cycles - 1.0
+    return bits
+
+
+def ideal_loop_mean(u, cycles, a1=0.25, c2=0.5, b2=0.25, skipped=1):
+    """Mean of the ideal loop released from reset.
+
+    The first decision after the release is made on the reset state and is
+    not counted, as the receiver starts counting after READY.
+    """
+    bits = ideal_loop_bits(np.full(cycles + skipped, u), a1, c2, b2)[skipped:]
+    return bitstream_mean(bits)
 
 
 def dc_bitstream(waves, cycles=256):

@@ -143,9 +143,21 @@ def test_drift_sign_and_size():
     assert measure.drift_per_cycle([3e-4, 2e-4, 1e-4, 0.0]) == pytest.approx(-1e-4)
 
 
-def test_ideal_loop_error_from_reset():
-    assert abs(measure.ideal_loop_mean(-0.5, 256) + 0.5) == pytest.approx(0.0078125)
-    assert abs(measure.ideal_loop_mean(0.8, 256) - 0.8) < 0.0115
+def test_ideal_loop_window_after_release():
+    # counted from the second decision after the release, as after READY
+    assert measure.ideal_loop_mean(-0.5, 256) == pytest.approx(-0.5)
+    assert measure.ideal_loop_mean(0.8, 256) == pytest.approx(0.796875)
+    # counted from the release itself, the window of the first cut
+    assert measure.ideal_loop_mean(-0.5, 256, skipped=0) == pytest.approx(-0.4921875)
+    assert measure.ideal_loop_mean(0.8, 256, skipped=0) == pytest.approx(0.796875)
+
+
+def test_ideal_loop_worst_error_over_range():
+    inputs = np.linspace(-0.8, 0.8, 1601)
+    errors = [abs(measure.ideal_loop_mean(u, 256) - u) for u in inputs]
+    worst = int(np.argmax(errors))
+    print(f"worst ideal-loop error {100 * errors[worst]:.3f}% FS at {inputs[worst]:+.3f} FS")
+    assert 100 * errors[worst] == pytest.approx(1.225, abs=0.01)
 
 
 def test_cli_reads_file(tmp_path, capsys):
