@@ -1,0 +1,4 @@
+# Irisum tie cell padding
+
+# Keep a free site either side of the tie cell, which breaks npc.2 beside some cells
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
