@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= dc
 PYTHON ?= python3
 
-.PHONY: all netlist rebuilt layout layout-picture test rtl sim signoff lock crossings g-drift bitstream-check clean
+.PHONY: all netlist rebuilt layout layout-picture test rtl sim signoff lock crossings g-drift bitstream-check clean flow-wake flow-sinc2
 
 all: netlist test
 
@@ -40,7 +40,7 @@ test:
 
 # Self-checking RTL bench of the wake-up logic
 rtl:
-	$(MAKE) -C tests/rtl wake wake_gl
+	$(MAKE) -C tests/rtl wake wake_gl sinc2
 
 # One bench at one corner while designing
 sim:
@@ -89,6 +89,14 @@ bitstream-check:
 	done; \
 	if [ $$status = 0 ]; then echo "bitstreams equal at every point"; else echo "bitstreams differ or are missing"; fi; \
 	exit $$status
+
+# Route the wake-up logic with the OpenROAD flow and print its figures
+flow-wake:
+	flow/irisum_flow.sh irisum_wake
+
+# Route the decimator, and fail on any violation or negative slack
+flow-sinc2:
+	flow/irisum_flow.sh irisum_sinc2 --strict
 
 lock:
 	signoff lock

@@ -6,6 +6,7 @@ module irisum_wake_tb;
 
   localparam real PERIOD_NS = 1953.125;
   localparam real READY_MAX_NS = 8.0 * PERIOD_NS;
+  localparam integer DC_BITS = 256;
 
   // Output patterns {BIAS_EN, CLK_EN, INT_RST, READY}
   localparam logic [3:0] OFF    = 4'b0010;
@@ -19,6 +20,8 @@ module irisum_wake_tb;
   logic ENABLE = 1'bx;
   logic RESET = 1'bx;
   wire  BIAS_EN, CLK_EN, INT_RST, READY;
+  real  VIN = 0.0;
+  wire  DOUT, BIAS_OK;
 
   integer failures = 0;
   integer unknown_outputs = 0;
@@ -28,6 +31,11 @@ module irisum_wake_tb;
   irisum_wake dut (
     .CLK(CLK), .ENABLE(ENABLE), .RESET(RESET),
     .BIAS_EN(BIAS_EN), .CLK_EN(CLK_EN), .INT_RST(INT_RST), .READY(READY)
+  );
+
+  irisum_mod modulator (
+    .CLK(CLK), .BIAS_EN(BIAS_EN), .CLK_EN(CLK_EN), .INT_RST(INT_RST),
+    .VIN(VIN), .DOUT(DOUT), .BIAS_OK(BIAS_OK)
   );
 
   always #(PERIOD_NS / 2.0) CLK = ~CLK;
@@ -118,9 +126,164 @@ module irisum_wake_tb;
   always @(CLK_EN or INT_RST)
     if (quiet_window && !$isunknown({CLK_EN, INT_RST})) stray_changes = stray_changes + 1;
 
+  // Count and report a failure
+  task automatic fail(input string message);
+    failures = failures + 1;
+    $display("FAIL %s at %0t", message, $realtime);
+  endtask
+
+  // Phases run from a falling edge with CLK_EN high until CLK_EN leaves high
+  logic phases_running = 1'b0;
+  always @(negedge CLK) phases_running = (CLK_EN === 1'b1);
+  always @(CLK_EN) if (CLK_EN !== 1'b1) phases_running = 1'b0;
+
+  // Check that the comparator decides only while the phases run
+  integer decisions_checked = 0;
+  always @(modulator.decisions) begin
+    decisions_checked = decisions_checked + 1;
+    checks = checks + 1;
+    if (!phases_running) fail("model decision with the phases stopped (CLK_EN low)");
+  end
+
+  // Check that the integrators stay at 0 under INT_RST and move only in a phase,
+  // and count their steps since the release
+  integer steps_since_release = 0;
+  realtime first_step_time;
+  always @(modulator.x1 or modulator.x2) begin
+    checks = checks + 1;
+    if (INT_RST === 1'b1) begin
+      if (modulator.x1 != 0.0 || modulator.x2 != 0.0)
+        fail($sformatf("model integrators at x1 %g, x2 %g with INT_RST high",
+                       modulator.x1, modulator.x2));
+    end else if (!phases_running) begin
+      fail("model integrator step with the phases stopped (CLK_EN low)");
+    end else begin
+      if (steps_since_release == 0) first_step_time = $realtime;
+      steps_since_release = steps_since_release + 1;
+    end
+  end
+
+  // Check that INT_RST rising clears the integrators
+  always @(posedge INT_RST) begin
+    steps_since_release = 0;
+    #1;
+    if (INT_RST === 1'b1 && (modulator.x1 != 0.0 || modulator.x2 != 0.0))
+      fail($sformatf("model integrators not cleared by INT_RST (x1 %g, x2 %g)",
+                     modulator.x1, modulator.x2));
+  end
+
+  // Note INT_RST at each falling edge, where the integrators step
+  logic released_at_fall = 1'b0;
+  always @(negedge CLK) begin
+    released_at_fall = (INT_RST === 1'b0);
+    if (!released_at_fall) steps_since_release = 0;
+  end
+
+  // Check every READY rise against the bias and the integrator release
+  realtime bias_ok_time;
+  integer ready_rises = 0;
+  always @(posedge BIAS_OK) bias_ok_time = $realtime;
+  always @(posedge READY) begin
+    ready_rises = ready_rises + 1;
+    checks = checks + 1;
+    if (BIAS_OK !== 1'b1)
+      fail("READY rose before the model's BIAS_OK");
+    else if (!released_at_fall)
+      fail("READY rose with INT_RST high at the falling edge before");
+    else if (steps_since_release < 1)
+      fail("READY rose before the model's integrators took a step");
+    else if (ready_rises == 1)
+      $display("  first READY rise %0.1f ns after BIAS_OK, %0.1f ns after the first integrator step",
+               $realtime - bias_ok_time, $realtime - first_step_time);
+  end
+
+  // Count an unknown modulator output once READY has risen
+  integer unknown_dout = 0;
+  always @(posedge CLK)
+    if (ready_rises > 0) begin
+      checks = checks + 1;
+      if ($isunknown(DOUT)) begin
+        unknown_outputs = unknown_outputs + 1;
+        unknown_dout = unknown_dout + 1;
+        if (unknown_dout <= 10) $display("UNKNOWN DOUT at %0t after READY", $realtime);
+      end
+    end
+
+  // Ideal loop from the reset state, keeping decisions 2 to DC_BITS + 1,
+  // because the receiver's first capture after READY holds the second decision
+  logic [DC_BITS-1:0] ideal_bits;
+  task automatic run_ideal_loop(input real level);
+    real x1, x2, v;
+    integer decision;
+    x1 = 0.0;
+    x2 = 0.0;
+    for (decision = 1; decision <= DC_BITS + 1; decision = decision + 1) begin
+      v = (x2 >= 0.0) ? 1.0 : -1.0;
+      if (decision >= 2) ideal_bits[decision - 2] = (v > 0.0);
+      x2 = x2 + 0.5 * x1 - 0.25 * v;
+      x1 = x1 + 0.25 * (level - v);
+    end
+  endtask
+
+  // Wake with VIN at a DC level and compare DC_BITS captured bits with the ideal loop.
+  // Compare bit for bit as well as the mean, because a window one edge off moves
+  // the mean by one count at most.
+  task automatic convert_dc(input real level);
+    logic [DC_BITS-1:0] model_bits;
+    integer bit_index, ones, ideal_ones, mismatches;
+    real mean, ideal_mean;
+    VIN = level;
+    run_ideal_loop(level);
+    @(posedge CLK);
+    #20;
+    ENABLE = 1'b1;
+    fork
+      @(posedge READY);
+      #(12.0 * PERIOD_NS);
+    join_any
+    disable fork;
+    checks = checks + 1;
+    if (READY !== 1'b1) begin
+      fail($sformatf("DC %0.2f: READY did not rise, no bit captured", level));
+    end else begin
+      for (bit_index = 0; bit_index < DC_BITS; bit_index = bit_index + 1) begin
+        @(posedge CLK);
+        model_bits[bit_index] = DOUT;
+      end
+      ones = 0;
+      ideal_ones = 0;
+      mismatches = 0;
+      for (bit_index = 0; bit_index < DC_BITS; bit_index = bit_index + 1) begin
+        ones = ones + (model_bits[bit_index] === 1'b1);
+        ideal_ones = ideal_ones + ideal_bits[bit_index];
+        mismatches = mismatches + (model_bits[bit_index] !== ideal_bits[bit_index]);
+      end
+      mean = 2.0 * ones / DC_BITS - 1.0;
+      ideal_mean = 2.0 * ideal_ones / DC_BITS - 1.0;
+      $display("  DC %0.2f: mean %0.5f, ideal %0.5f, %0d of %0d bits differ",
+               level, mean, ideal_mean, mismatches, DC_BITS);
+      // Allow two counts, 2 x 2 / DC_BITS, on the mean
+      checks = checks + 2;
+      if (ones - ideal_ones > 2 || ideal_ones - ones > 2)
+        fail($sformatf("DC %0.2f: mean %0.5f is more than two counts from the ideal %0.5f",
+                       level, mean, ideal_mean));
+      if (mismatches != 0)
+        fail($sformatf("DC %0.2f: %0d bits differ from the ideal loop, first at bit %0d",
+                       level, mismatches, first_mismatch(model_bits)));
+    end
+    go_to_sleep();
+  endtask
+
+  function automatic integer first_mismatch(input logic [DC_BITS-1:0] model_bits);
+    integer bit_index;
+    for (bit_index = 0; bit_index < DC_BITS; bit_index = bit_index + 1)
+      if (model_bits[bit_index] !== ideal_bits[bit_index]) return bit_index;
+    return -1;
+  endfunction
+
   // Stop a hung run
   initial begin
-    #2_000_000;
+    #4_000_000;
     failures = failures + 1;
     $display("FAIL watchdog: the run did not finish");
     $display("failures = %0d", failures);
@@ -249,6 +412,12 @@ module irisum_wake_tb;
       go_to_sleep();
     end
 
+    // DC conversion on the loop model
+    $display("test: DC conversion on the model");
+    convert_dc(0.8);
+    convert_dc(-0.5);
+    VIN = 0.0;
+
 `ifndef GATE_LEVEL
     // Unused state codes
     $display("test: unused state codes");
@@ -267,6 +436,12 @@ module irisum_wake_tb;
       go_to_sleep();
     end
 `endif
+
+    // Fail when the model checks saw nothing to check
+    if (ready_rises == 0) fail("READY never rose");
+    if (decisions_checked == 0) fail("the model made no decision");
+    $display("irisum_wake_tb: %0d READY rises and %0d model decisions checked",
+             ready_rises, decisions_checked);
 
     $display("irisum_wake_tb: %0d checks", checks);
     $display("failures = %0d", failures);
