@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= dc
 PYTHON ?= python3
 
-.PHONY: all netlist rebuilt layout layout-picture test rtl sim signoff lock crossings g-drift bitstream-check clean flow-wake flow-sinc2
+.PHONY: all netlist rebuilt layout layout-picture datasheet-plots test rtl sim signoff lock crossings g-drift bitstream-check clean flow-wake flow-sinc2
 
 all: netlist test
 
@@ -33,6 +33,14 @@ build/layout/irisum_int1.gds: layout/irisum_int1.tcl build/layout/irisum_ota1.gd
 # Redraw the committed picture of the drawn core with KLayout
 layout-picture: build/layout/irisum_int1.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/irisum_int1_layout.png
+
+# Redraw the datasheet's plots from the typical corner of the last `make signoff`
+RUN_DIR ?= build/signoff/irisum/spec
+
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py spectrum $(RUN_DIR)/model_sndr/tt/model_tone.txt doc/model_spectrum.png
+	$(PYTHON) scripts/datasheet_plots.py dc $(RUN_DIR)/model_sndr/tt/model_params.txt doc/dc_transfer.png
+	$(PYTHON) scripts/datasheet_plots.py wake $(RUN_DIR)/wake/tt/wake.txt doc/wake_sequence.png
 
 # Measurement and model tests
 test:

@@ -6,6 +6,7 @@ who had only the specification, the plan and the locked rows. Each finding below
 a concrete failing case, the plan was corrected, and the fix is covered by the
 test or run named in the last column. A second reading of the plan added the
 cases C1 and C2, and a review of the first landing added R12 to R18.
+The rows name the file or bench that covers each fix.
 
 .. list-table::
    :header-rows: 1
@@ -174,8 +175,15 @@ cases C1 and C2, and a review of the first landing added R12 to R18.
      - medium
      - The model is released one cycle before its window and counts the
        same 256 decisions.
-     - Not built yet: the model and its model_dc bench are listed in
-       ``signoff/pending``. Row model_agreement will cover it.
+     - Row model_agreement at every corner: the model_dc bench runs the
+       model (``model/irisum_mod_tb.sv`` releases it at edge 7 and counts
+       from edge 9, as the receiver does after READY) and the transistor dc
+       deck at the same corner, and prints the difference in ones
+       (``model_dc.delta_counts``). ``scripts/irisum_measure.py`` counts the
+       ideal loop over the same window (its tests check -0.5 FS exact,
+       +0.8 FS at 0.3125% and the worst 1.225% FS at +0.731 FS). The
+       wake-up testbench checks the model's 256 bits after READY against
+       the ideal loop's, bit for bit.
    * - R16
      - A decimator with 15-bit words wraps an all-ones stream (+16384) to
        -16384, and a check of the words' spectrum against the bitstream's
@@ -183,7 +191,13 @@ cases C1 and C2, and a review of the first landing added R12 to R18.
      - medium
      - 16-bit words, bit-for-bit comparison with a numpy filter, all-ones
        and all-zeros streams.
-     - Not built yet: the decimator is listed in ``signoff/pending``.
+     - ``make rtl`` runs ``tests/rtl/irisum_sinc2_tb.sv`` on the model's
+       bitstream of a -6 dBFS 500 Hz tone, comparing all 512 words bit for
+       bit with ``scripts/irisum_sinc2.py``, a DC stream's words against
+       their bits' mean, and all-ones and all-zeros streams past the first
+       integrator's wrap (+16384 and -16384), with a reset test that fails
+       on any unknown output. ``make flow-sinc2`` routes it at the slow and
+       fast corners and fails on any violation or negative slack.
    * - R17
      - LVS of the drawn core against schematics with ideal wire-load
        capacitors fails, because signoff's LVS refuses ideal elements.
@@ -198,5 +212,7 @@ cases C1 and C2, and a review of the first landing added R12 to R18.
      - low
      - 131072 cycles and bin 128 (500 Hz) in both places, band bins 1 to
        512.
-     - Not built yet: the model_sndr bench is listed in
-       ``signoff/pending``.
+     - Row sndr at every corner: ``model/irisum_model.py`` runs 131072
+       cycles with the tone on bin 128 and takes the SNDR over bins 4 to
+       512 (``scripts/irisum_spectrum.py``, whose tests include a wrong-bin
+       case).

@@ -177,3 +177,25 @@ OTA1's inputs now leave at the right end of its top edge, where G comes down fro
 ### Offset from clock lines that the two sides saw differently
 
 With G shortened, the offset row on the extracted core read 0.20 to 0.78 mV (3 sigma about the mean of 30 samples at tt), where the schematic reads -0.27 to +0.29 mV. The first drawn core had read -0.04 to +0.48 mV. The extraction showed S, G and L of side P coupled to the phase lines by up to 100 aF more or less than side N (S to P2E 116 against 211 aF, G to P1E 216 against 116 aF), and 100 aF of a 1.8 V edge is about 0.2 mV input-referred on Cs. The switch cells of both sides were drawn in one orientation, although side P lies below the reset inverter and side N above it, so the bars at S, G and L of one side faced the neighbouring cell's gate lines and those of the other side faced away. Side N is now drawn as the mirror image of side P about the inverter, and each coupling of S, G and L to a phase line matches within 14 aF. The row then read -0.23 to +0.34 mV (`signoff sim` of the offset bench, extracted core).
+
+## Model and its parameter decks
+
+### Second-integrator gains wrong at ss_cold
+
+The first int2_gain deck fed both copies of the second integrator from one bias block's IB2 output, so each OTA2 ran on half its current. At tt and ff_hot the gains read 0.4997 and 0.2495, but at ss_cold the common mode fell from 0.9 to 0.6 V within three cycles of the release, and the deck read c2 = -0.30 and b2 = -0.15. The model then decided +1 on every cycle and the SNDR had no noise to measure. Each copy now has its own bias block, and the deck reads 0.4998 and 0.2513 at ss_cold. The deck also read x2 exactly at the CLK fall, where a 50% duty clock puts the end of phase 1, and now reads it in the middle of phase 1.
+
+### Integrated noise read as a power
+
+ngspice's onoise_total after .noise is the integrated noise in volts rms, not in volts squared. The first noise decks took its square root, which gave 7.9 mV where the sampling network holds about 94 uV, and a model SNDR of 64 dB at tt. The decks now print onoise_total as it is.
+
+### OTA noise referred by the wrong gain
+
+The OTA's noise at the end of the integrating phase was first referred to the input by dividing the output noise by a1, which made it 1.1 mV a sample. The noise that matters is OTA1's input noise at G, sampled at the end of both phases. It is the output noise times the feedback factor (0.61), and the CDS phase-table model (``model/cds_charge.py``) gives the lasting step that one sample leaves in x1, 1.74 times the sample in each phase. With this, q1 reads 436 uV a sample at tt, of which OTA1 gives 416 uV, and the model gives 78.2 dB (model_sndr, tt).
+
+### Parameter file misread by Icarus
+
+A `case` on a SystemVerilog string in Icarus matched every parameter name with its first item, so every parameter landed in a1 and the model ran with a1 = 0.024. The model now compares the name as a vector, and an unknown name or an unreadable line stops the run.
+
+### ngspice read a comparison as a redirection
+
+`let zero_decision = qzero > v(vdda)[0]/2` in the int1_gain deck was taken as output redirection, so nothing after it was printed and the deck gave no gain. The deck uses `gt`.
