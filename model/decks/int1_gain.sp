@@ -4,7 +4,7 @@ Irisum model parameters: first-integrator gain, charge-transfer error, comparato
 * clock on, copy h holds the phase 2 of the step for three cycles to give the
 * settled value.  A comparator on copy a's second integrator decides once
 * while that integrator is still held at VCM, which sets the loop's first
-* decision after the release.
+* decision after the release, read in the phase 2 that integrates it.
 
 .param tclk=1953.125n
 .param duty=0.55
@@ -15,7 +15,7 @@ Irisum model parameters: first-integrator gain, charge-transfer error, comparato
 .param tx0={trelease + 0.5*tclk}
 .param txa={trelease + 1.5*tclk}
 .param txh={trelease + 4.5*tclk}
-.param tzero={trelease + 0.3*tclk}
+.param tzero={trelease + 0.8*tclk}
 .param tstop={trelease + 5*tclk}
 .csparam tstop={tstop}
 .csparam tx0={tx0}
@@ -100,7 +100,8 @@ let step_v = xh1 - xh0
 let gain = step_v / (-0.8 - 1.0)
 let transfer_error = 1 - (xa1 - xa0) / step_v
 
-* comparator decision with the second integrator at VCM
+* comparator decision with the second integrator at VCM, as D holds it in
+* phase 2: with exactly equal inputs the latch may settle only when P1 falls
 meas tran qzero find v(qa) at=$&tzero
 let zero_decision = qzero gt v(vdda)[0]/2
 print gain transfer_error zero_decision

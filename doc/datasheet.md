@@ -1,0 +1,240 @@
+# Irisum datasheet
+
+Irisum is a second-order, one-bit, fully differential switched-capacitor delta-sigma modulator for SKY130 1.8 V devices. It is a hard macro that digitizes an on-die telemetry voltage in a 2 kHz band for a processor's power controller, and it sleeps between readings. You give it a differential input, a reference pair, a common-mode voltage and a 512 kHz clock, and it returns a bitstream whose density of ones follows the input. The loop is a scaled Boser-Wooley structure with two delaying integrators (oversampling ratio 128). The first integrator samples the input against a stored virtual ground (correlated double sampling, CDS), which cancels its OTA's offset and leaves the OTA's finite-gain error second order. A wake-up state machine on its own supply pin starts the bias, releases the integrators and raises READY.
+
+```
+            10 k                 x1                  x2
+ VINP/VINN --/\/-- [INT1: CDS, OTA1] ---> [INT2: OTA2] ---> [COMP: StrongARM + SR] --+--> DOUT
+                       ^ DAC +-Vref         ^ DAC                                    |
+                       +--------------------+------------------- D, DB -------------+
+ CLK --> [WAKE FSM, VDDD] --> bias_en, clk_en, int_rst, READY
+ CLK --> [CLKGEN, gated by clk_en] --> P1 P1E P2 P2E (and complements) --> INT1, INT2, COMP
+ [BIAS: beta multiplier + start-up, gated by bias_en] --> IB1 (OTA1), IB2 (OTA2)
+```
+
+## Pins
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| VINP, VINN | in | analog | Differential input, 0.9 V +- 0.4 V each, from a 10 kohm source |
+| VREFP, VREFN | in | analog | References, 1.4 V and 0.4 V. Full scale (FS) is VREFP - VREFN = 1.0 V differential |
+| VCM | in | analog | Common mode, 0.9 V |
+| CLK | in | VDDD | 512 kHz, 45 to 55% duty. Phase 1 follows CLK high and phase 2 follows CLK low |
+| ENABLE | in | VDDD | Asynchronous. High converts, low sleeps |
+| RESET | in | VDDD | Asynchronous, active high, forces sleep. It must be high while the supplies ramp, because the macro has no power-on reset |
+| DOUT | out | VDDA | Bitstream. Capture it on the next rising CLK edge. A positive input gives more ones |
+| READY | out | VDDD | High once converting |
+| VDDA, VDDD, VSS | supply | | One 1.62 to 1.98 V supply routed as two pins, tied outside the macro and at most 50 mV apart. VDDD feeds only the wake-up logic, VDDA every analog block, the clock generator and the DOUT driver |
+
+With ENABLE low, no OTA, comparator or bias branch draws current, the clock phases stop with P1 and P2 low, and both integrators are parked at VCM. CLK may run, or stop high or low, while the macro sleeps.
+
+### Timing
+
+The comparator decides at the start of phase 1, so DOUT changes shortly after each rising CLK edge and holds until just after the next one. ENABLE to READY and bias start-up are rows of the specification, and the DOUT window is the receiver timing that Irisum architecture (Pins) sets. The measured figures come from the sign-off run of commit d1c1904 (`bash .ci/run` in a clean clone, which runs `signoff run`), in which the first integrator and its OTA were simulated from their extracted layout.
+
+| Parameter | Limit | Measured | Bench |
+|---|---|---|---|
+| CLK frequency | 512 kHz | | |
+| CLK duty | 45 to 55% | | |
+| DOUT valid after a rising CLK edge | at most 150 ns (ss_cold) | 41.5 to 41.8 ns at ss_cold | dc |
+| DOUT held after the next rising CLK edge | at least 5 ns (ff_hot) | 18.1 to 18.2 ns at ff_hot | dc |
+| ENABLE to READY | at most 20 us | 15.58 us at tt, ss_cold and ff_hot | wake |
+| Bias start-up, to 5% of final current | at most 6 us | 1.42 us at ss_cold (schematic) | startup |
+| RESET while the supplies ramp | high | | wake (supply ramp case) |
+
+READY rises on the eighth rising CLK edge after ENABLE rises. The bias starts as soon as ENABLE rises with RESET low. ENABLE passes a two-flop synchronizer, the clock phases start after edge 5, and the integrators are held at VCM until int_rst falls at edge 7, one clock period before READY. ENABLE falling or RESET rising returns the macro to sleep at once, with READY falling first.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| Supply, VDDA and VDDD | 1.62 | 1.8 | 1.98 | V | VDDA and VDDD at most 50 mV apart |
+| Temperature | -20 | 27 | 105 | C | |
+| VCM | | 0.9 | | V | |
+| VREFP | | 1.4 | | V | |
+| VREFN | | 0.4 | | V | |
+| Input, VINP - VINN | -0.8 | | +0.8 | FS | 1.6 Vpp differential, -1.9 dBFS |
+| Input source resistance | | 10 | | kohm | each pin |
+| Reference and VCM source resistance | | 100 | | ohm | as in every bench |
+| CLK frequency | | 512 | | kHz | 2 kHz band at oversampling ratio 128 |
+| CLK duty | 45 | | 55 | % | |
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high resistance and capacitance) and ff_hot (1.98 V, 105 C, low resistance and capacitance). The benches drive CLK, ENABLE and RESET through a kit buffer (sky130_fd_sc_hd__buf_2) from 1 ns edges, and load DOUT and READY each with a kit flip-flop D pin and 20 fF.
+
+## Using the bitstream
+
+Count the ones in N bits of DOUT, captured on rising CLK edges. The mean of the stream is
+
+    mean = 2 x ones / N - 1
+
+and its ideal value is the differential input divided by full scale, (VINP - VINN) / (VREFP - VREFN). A positive input gives more ones. An input of +0.5 FS gives 75% ones and -0.5 FS gives 25%.
+
+Start counting with the first bit captured after READY rises. A mean taken over a short window carries the loop's own end error, (x1[N] - x1[0]) / (a1 N), because the first integrator's state at the ends of the window is not part of the count. For the ideal loop over the 256 bits from READY, which are the second to the 257th decision after the integrators are released, this is up to 1.23% FS over the input range (1.225% FS at +0.731 FS, from the tests of scripts/irisum_measure.py), 0% at -0.5 FS and 0.31% FS at +0.8 FS. The error falls as 1/N, so a longer window or the decimator reduces it.
+
+## Sizing budget
+
+### How the first integrator works
+
+Each side of the first integrator carries three capacitor groups around a summing node S and the OTA input G. The hold capacitor Ch sits between S and G for good, and the left plate of the integrating capacitor Ci moves between G and S.
+
+| Phase | S | Cs plates | Ci plates | What happens |
+|---|---|---|---|---|
+| 1 | tied to VCM | VIN, S | G, OUT | Cs samples VIN against VCM. The OTA stays in feedback through Ci, so OUT holds x1 for the second integrator, and Ch stores the OTA's input error |
+| 2 | released | VDAC, S | S, OUT | Cs moves Cs (VIN - VDAC) onto Ci, while Ch holds G at the stored virtual ground |
+
+The loop is x1[n+1] = x1[n] + a1 (u - v) and x2[n+1] = x2[n] + c2 x1[n] - b2 v, with a1 = 0.25, c2 = 0.5 and b2 = 0.25. The switches at S open on the early phases P1E and P2E, and the input and DAC switches on P1 and P2 (bottom-plate sampling).
+
+### Conditions and equations
+
+The first integrator is sized at ss_cold (1.62 V, -20 C), where the OTA is slowest, with the integrating phase the short half of a 45:55 clock, 879 ns long. Taking out the non-overlap (28.0 ns) and the early-phase lead (9.5 ns) that the clkgen bench reads at ss_cold (schematic, Design failures, Clock generator) leaves 841 ns, and the budget uses 820 ns as Irisum architecture does. At tt the clkgen bench reads 862 ns for the short phase. Irisum architecture (First integrator) assumes the bias at 0.8 of typical at ss_cold. The startup bench reads IB1 = 0.385 uA at ss_cold in the sign-off run and 0.499 uA at tt in its run for the power budget below (schematic), so 0.77 of typical, which is used here.
+
+The equations are those of Integrated Analog Systems, Lecture 5: Nonidealities in SC circuits (sections Charge transfer error, Leakage currents of switches, and Noise in SC-circuits). Every value in this section is a calculation unless a bench is named beside it.
+
+### Capacitors
+
+Every capacitor is built from cap_mim_m3_1 units of 11.03 x 11.03 um. The kit's area and perimeter coefficients (2 fF/um2 and 0.19 fF/um, after its 0.025 um edge bias) give 250.6 fF a unit at typical.
+
+| Capacitor | Units per side | Value | Sets |
+|---|---|---|---|
+| Cs | 4 | 1.00 pF | kT/C noise |
+| Ci | 16 | 4.01 pF | a1 = Cs / Ci = 0.25 |
+| Ch | 6 | 1.50 pF | feedback factor, large against the 0.12 pF at G |
+
+The values match Irisum architecture. Magic's extraction adds 3.6 fF between the plates of every unit (see Design failures, MIM overlap counted as wiring), which leaves the ratio unchanged. The cte bench reads a DC gain from VIN to x1 of 0.2499 at every corner (sign-off run, extracted layout).
+
+### Sampling capacitor from kT/C
+
+Each side samples kT/Cs in each of the two phases, so the differential input sees about 4kT/Cs. Ch stores the noise of the phase-1 virtual ground and adds it again in phase 2, which doubles it. The noise spreads over half the clock rate, and the oversampling ratio keeps 1/128 of it in band:
+
+    vn^2 = 2 x 4kT / (Cs x OSR)
+
+A -6 dBFS tone is 0.5 V in amplitude, 354 mV rms. The 74 dB SNDR row therefore leaves 70.5 uV rms for every noise and distortion term together, and the 80 dB stretch row leaves 35.4 uV.
+
+| Cs | In-band kT/C noise at 27 C | At 105 C | SNR at 105 C, -6 dBFS |
+|---|---|---|---|
+| 0.25 pF (one unit) | 32.2 uV | 36.1 uV | 79.8 dB |
+| 0.5 pF | 22.8 uV | 25.5 uV | 82.8 dB |
+| 1.0 pF | 16.1 uV | 18.1 uV | 85.8 dB |
+| 2.0 pF | 11.4 uV | 12.8 uV | 88.8 dB |
+
+kT/C noise alone would reach the row's 70.5 uV at Cs = 66 fF (105 C). Holding it to a quarter of the row's noise power (35 uV) needs Cs of at least 0.26 pF. Cs = 1 pF keeps it at 18.1 uV (6.6% of the row's noise power at 105 C), so the OTA noise, which CDS also doubles, and the quantization noise keep most of the budget. Irisum architecture estimates 25 uV in band with the OTA noise, an 83 dB thermal SNR.
+
+The model's noise comes from .noise, because ngspice's devices are silent in transient, so it is an estimate and not a simulated sample of the circuit. The int1_noise deck of the model_sndr bench gives 93.8 uV a side for the charge that S holds when its switch opens (Cs and Ch, referred to Cs), and 276 uV at OTA1's differential output in its integrating-phase network, which is 169 uV at G. Each sample of OTA1's noise at G leaves a lasting step of 1.74 times itself in x1, referred to the input, in each phase (the CDS phase-table model), so the model adds 436 uV rms a sample at the input, 38.6 uV in band, of which OTA1 gives 91% of the power. The thermal SNR is then 79.2 dB at tt, 4 dB below the plan's 83 dB, whose 25 uV assumed less OTA noise than this .noise run gives. Which of OTA1's devices dominate was not separated.
+
+The 10 kohm source and the input switch (about 10 kohm at ss_cold) charge Cs with a time constant of about 20 ns, so the sample settles to 0.1% in about 140 ns of the 820 ns phase.
+
+### Integrating capacitor from the loop coefficient
+
+Ci = Cs / a1 = 1 pF / 0.25 = 4 pF, 16 units. Cs and Ci are whole numbers of one unit, placed in a common-centroid array, so a1 depends on unit matching alone.
+
+### OTA1 tail current from slewing
+
+In phase 2 each side of the integrator forms a network around G. Ch runs from G to S, Cs from S to the DAC reference, Ci from S to OUT, and G, S and OUT carry C_G, C_S and C_L to ground. The capacitance seen from G is the OTA output current divided by the rate of change at G, which charge balance on the three nodes gives. For the plain integrator it reduces to the reference's C_L,eff = (C1 C2 + C_L C1 + C_L C2) / C2.
+
+| Parasitics | C_G | C_S | C_L | C_L,eff from G | Feedback factor beta |
+|---|---|---|---|---|---|
+| Irisum architecture | 0.3 pF | 0.2 pF | 0.1 pF | 1.90 pF | 0.61 |
+| Drawn core, estimate | 0.12 pF | 0.12 pF | 0.4 pF | 1.89 pF | 0.71 |
+
+For the drawn core, C_G is the 62 fF that the extraction reads on G plus 57 fF of gate capacitance of one 30/0.5 um input device at 3 uA (a single-device operating point in ngspice with the kit's models). C_S is the 114 fF that the extraction reads on S. C_L is the 0.2 pF sense capacitor of the common-mode feedback and about 0.2 pF of Ci's bottom plate and wiring, a rough figure. C_L,eff moves by 0.28 pF for each 0.2 pF of C_L.
+
+The largest step is VIN = -0.8 FS against D = 1. On side P the Cs plate moves from 0.5 V to VREFP, 0.9 V. Before the OTA responds, charge sharing puts 0.56 V of it on S and 0.52 V on G. A weak-inversion pair steers 90% of its tail at about 100 mV differential, 50 mV a side, so the OTA slews. The pair then steers the whole tail to one side of the folded cascode, and each output carries half the tail:
+
+    SR = (Itail / 2) / C_L,eff
+
+| Tail | Case | SR | Slewing, 0.52 V to 50 mV | Left of 820 ns |
+|---|---|---|---|---|
+| 6 uA x 0.77 = 4.6 uA | ss_cold, bias from the startup bench | 1.22 V/us | 388 ns | 432 ns |
+| 6 uA x 0.8 = 4.8 uA | ss_cold, as Irisum architecture assumes | 1.27 V/us | 373 ns | 447 ns |
+| 6 uA | tt, 862 ns phase | 1.58 V/us | 298 ns | 564 ns |
+
+A 6 uA tail spends a little under half the phase slewing at ss_cold. Irisum architecture gives 1.6 V/us at typical and about 450 ns of slewing at ss_cold, because it slews the whole 0.55 V step at S. Design review findings (R2) puts a 4 uA tail at 0.20% error at ss_cold. In the circuit the tail is 12 copies of the 2/2 um mirror device that IB1 = 0.5 uA sets.
+
+### OTA1 transconductance from linear settling
+
+After slewing, the error at G decays as exp(-t / tau) with
+
+    tau = C_L,eff / gm = C_out / (beta gm)
+
+where C_out is the load at the OTA output (1.34 pF for the drawn core) and beta the feedback factor, which Ch in series lowers. A 0.1% charge-transfer error needs ln(1000) = 6.9 tau in the time left after slewing, so at ss_cold
+
+    gm >= 6.9 x 1.89 pF / 432 ns = 30 uS
+
+The input pair is two 30/0.5 um NMOS devices in weak inversion. At 3 uA each a single-device operating point gives 71 uS at tt, and 65 uS at 2.4 uA in ss at -20 C (63 uS at the 2.31 uA that the startup bench's bias gives). That sets tau to 30 ns at ss_cold, so the time left holds 14 tau, about twice what 0.1% needs. On the extracted OTA1, the ota1_loop bench reads a loop unity-gain frequency of 4.55 MHz at tt, which is tau = 35 ns with that bench's heavier 0.3 pF at G and 0.2 pF at S.
+
+Irisum architecture gives tau = 40 ns (gm 70 uS, beta 0.6) and 7 tau = 280 ns of 370 ns left. It divides C_L,eff, which already holds the feedback factor, by beta a second time, so its tau is 1/beta too long. Its figure is the safer one, and both leave the 0.1% row met.
+
+The single-pole model predicts an error below 1e-7 at ss_cold. The cte bench measures 0.0055% at ss_cold, 0.0021% at tt and 0.0008% at ff_hot (sign-off run, extracted layout), 18 times inside the 0.1% row and far above the single-pole figure. The residue therefore comes from effects outside this model, which the reference lists under charge transfer error (internal poles and doublets of the amplifier, parasitic capacitors, channel charge and clock feedthrough of the switches). Which of them dominates has not been separated.
+
+### Leakage droop
+
+Leakage into the integrating node charges Ci once a cycle:
+
+    dV = I0 / (fclk Ci)     at the output
+    dV / a1 = I0 / (fclk Cs)     referred to the input
+
+I0 is taken as 1 pA at 25 C, doubling every 10 C. This is the reference's example value, not a measured leakage of these switches.
+
+| Temperature | I0 | Droop at the output per cycle | Referred to the input | Differential part at 10% |
+|---|---|---|---|---|
+| -20 C | 0.044 pA | 0.02 uV | 0.09 uV | 0.01 uV |
+| 0 C | 0.18 pA | 0.09 uV | 0.35 uV | 0.03 uV |
+| 25 C | 1 pA | 0.49 uV | 1.95 uV | 0.20 uV |
+| 50 C | 5.7 pA | 2.8 uV | 11 uV | 1.1 uV |
+| 75 C | 32 pA | 16 uV | 63 uV | 6.3 uV |
+| 105 C | 256 pA | 125 uV | 500 uV | 50 uV |
+
+The offset row (0.5 mV at 3 sigma) is held at tt, where the droop is 2.2 uV referred to the input. At 105 C the droop reaches 0.5 mV referred to the input, but both sides leak alike, so only the mismatch between their leakage appears differentially. At the 10% that Irisum architecture assumes, that is 50 uV, a tenth of the offset row and 0.005% FS. G's common mode is restored every cycle when Ci's left plate returns to G from S (Irisum architecture, First integrator). The g_drift bench held G's common mode between -1.9 and +3.9 mV of VCM over 6000 cycles at ff_hot (schematic, before the core was drawn).
+
+### Offset
+
+CDS leaves the OTA offset divided by its gain. The ota1_loop bench reads a DC loop gain of 79.1 dB at tt on the extracted OTA1, so a 10 mV OTA offset would leave about 1 uV. What remains is the charge of the switches at S and G and their coupling to the phase lines. The offset bench reads -0.23 to +0.34 mV at 3 sigma about the mean of 30 mismatch samples at tt (sign-off run, extracted layout), inside the 0.5 mV row. Irisum architecture expected under 0.1 mV from switches of 0.5 x 0.15 um. The switches are low-threshold transmission gates of 1/0.15 um NMOS and 2/0.35 um PMOS instead, because standard-threshold gates near 0.9 V are hundreds of kohm at ss_cold (Design failures, Transmission gates near VCM at ss_cold), and on the drawn core the coupling of S, G and L to the phase lines moved the offset until side N was drawn as the mirror image of side P (Design failures, Offset from clock lines that the two sides saw differently).
+
+### Summary
+
+| Quantity | Equation | Irisum architecture | Recomputed (calculation) | Circuit | Measured (bench, netlist) |
+|---|---|---|---|---|---|
+| Cs | vn^2 = 8kT / (Cs OSR) | 1 pF | at least 0.26 pF | 4 units, 1.00 pF | |
+| In-band kT/C noise | same | 16 uV | 16.1 uV at 27 C, 18.1 uV at 105 C | | 11.7 uV in band from S's charge at tt, 38.6 uV with OTA1 (model_sndr, .noise estimate) |
+| Ci | Cs / a1 | 4 pF | 4 pF | 16 units, 4.01 pF | gain 0.2499 (cte, extracted) |
+| Ch | | 1.5 pF | | 6 units, 1.50 pF | |
+| C_L,eff from G | charge balance | about 1.9 pF | 1.90 pF, 1.89 pF drawn | | |
+| Step at G | charge sharing | about 0.55 V at S | 0.56 V at S, 0.52 V at G | | |
+| Tail | SR = (Itail / 2) / C_L,eff | 6 uA | 388 ns of slewing at ss_cold | 6 uA at tt | IB1 0.385 uA at ss_cold (startup) |
+| gm | gm >= 6.9 C_L,eff / t_left | about 70 uS | at least 30 uS | 71 uS at tt, 63 uS at ss_cold (device operating point) | loop unity gain 4.55 MHz at tt (ota1_loop, extracted) |
+| Settling time constant | C_L,eff / gm | about 40 ns | 30 ns at ss_cold | | 35 ns at tt (ota1_loop) |
+| Charge-transfer error | exp(-t_left / tau) | under 0.1% | below 1e-7 | | 0.0055% at ss_cold (cte, extracted) |
+| Droop at 105 C | I0 / (fclk Ci) | 0.13 mV out, 0.5 mV in | 0.125 mV out, 0.5 mV in, 50 uV differential | | |
+| Offset | Vos / A and switch charge | under 0.1 mV | 1 uV from Vos / A | | -0.23 to +0.34 mV, 3 sigma (offset, extracted) |
+
+## Power budget
+
+Irisum architecture gives each block a share of the supply current at tt. The shares add up to 18.1 uA, 32.6 uW at 1.8 V, against the specification's budget of about 30 uW and its 60 uW row. Each block's current below was measured at tt with `signoff sim signoff/irisum.toml BENCH --corner tt` on commit de41512. The whole-circuit figures come from the dc bench at tt in the sign-off run of commit d1c1904, on the extracted first integrator. The schematics and benches are the same in both commits.
+
+| Block | Supply | Budget | Measured at tt | Power at 1.8 V | Bench and netlist |
+|---|---|---|---|---|---|
+| irisum_bias | VDDA | 1.5 uA | 1.37 uA | 2.5 uW | startup (idd_ua), schematic. Includes IB1 (0.50 uA) and IB2 (0.25 uA), which it sends to the OTAs |
+| irisum_ota1 | VDDA | 12.0 uA | 12.50 uA | 22.5 uW | ota1_loop (idd_ua), extracted layout, with a 0.5 uA reference in place of IB1 |
+| irisum_ota2 | VDDA | 3.0 uA | 3.25 uA | 5.9 uW | ota2_loop (idd_ua), schematic, with a 0.25 uA reference in place of IB2 |
+| irisum_comp | VDDA | 0.1 uA | 0.108 uA | 0.19 uW | comp (iavg_ua), schematic, outputs loaded with 80 fF |
+| irisum_clkgen | VDDA | 1.0 uA | 1.34 uA | 2.4 uW | clkgen (idda_ua_45 and idda_ua_55 both 1.343 uA), schematic, each phase loaded with 150 fF |
+| Blocks on VDDA, sum | VDDA | 17.6 uA | 18.57 uA | 33.4 uW | sum of the rows above |
+| Whole circuit | VDDA | | 18.2 uA | 32.8 uW | dc, sign-off run, extracted first integrator |
+| irisum_wake | VDDD | 0.5 uA | 0.07 uA | 0.13 uW | dc, sign-off run |
+| Total | | 18.1 uA | 18.3 uA | 33.0 uW | dc, row active_power at -0.5 FS, computed from unrounded currents |
+
+The circuit draws 33.0 uW at tt, 10% above the budget of about 30 uW and 27 uW inside the 60 uW row.
+
+The bias row counts IB1 and IB2 once. The OTA benches feed their reference current from an ideal source outside the supply, so the OTA rows hold only each OTA's own branches. Each OTA draws 0.5 uA (OTA1) or 0.25 uA (OTA2) more than its budget, which is the current of its cascoded PMOS bias branch. The budgets count only the two top current sources, 6 uA each in OTA1 and 1.5 uA each in OTA2.
+
+The clock generator's own share is 0.22 uA. The other 1.12 uA charges the bench's load of eight 150 fF phases and a 20 fF comparator clock once a period, as the bench computes (idda_load_ua). This over-budget figure is still open (Design failures, Clock generator). In the whole circuit each phase drives its switch gates, the extracted wiring of the first integrator and a 20 fF wire estimate instead of 150 fF. The block rows add up to 0.37 uA (2%) more than the whole circuit draws. If every other block draws in the whole circuit what it draws on its bench, that difference puts the phase loads near 100 fF each. No bench measures the phase loads on their own, and the DOUT driver and the comparator's activity in the loop are measured only in the whole circuit.
+
+The wake-up logic draws 0.07 uA from VDDD while converting, a seventh of its budget.
+
+The reference pins carry switched charge apart from the supplies, 0.25 uA each at tt and -0.5 FS (dc, sign-off run). A calculation agrees. At -0.5 FS a quarter of the bits are ones, and VREFP then charges the P-side Cs from 0.65 to 1.4 V, otherwise the N-side Cs from 1.15 to 1.4 V, while the second integrator's 125 fF DAC capacitor moves 0.5 V every cycle. That is 0.44 pC a cycle, 0.22 uA at 512 kHz, before the bottom-plate parasitics. Irisum architecture allowed about 1 uA. The currents of VCM and of the input pins are not measured by any bench.
+
+## Results
+
+The table of measured figures follows.
+
+## Decimated words
