@@ -84,6 +84,12 @@ def run(integrator, vin, vdac, cycles, x1_start=0.0):
     return np.array(samples)
 
 
+def leak_per_cycle(gain):
+    """Fraction of x1 lost a cycle with no input, at OTA gain."""
+    x1 = run(CdsIntegrator(gain=gain), vin=0.0, vdac=0.0, cycles=12, x1_start=0.5)
+    return (x1[10] - x1[11]) / x1[10]
+
+
 def plain_leak(gain, cs=1e-12, ci=4e-12, cg=0.3e-12):
     """Per-cycle leak of a plain (uncompensated) integrator of the same gain."""
     return (cs + cg) / (gain * ci)

@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -16,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import irisum_measure  # noqa: E402
 import irisum_spectrum  # noqa: E402
-from cds_charge import CdsIntegrator, run as run_cds  # noqa: E402
+from cds_charge import CdsIntegrator, leak_per_cycle  # noqa: E402
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -138,12 +137,6 @@ def run_deck(name, deck_path, expected, header, netlist, folder, params=None):
     return figures, run_dir
 
 
-def cds_leak(gain):
-    """Per-cycle leak of the CDS integrator at OTA gain, from the phase-table model."""
-    x1 = run_cds(CdsIntegrator(gain=gain), vin=0.0, vdac=0.0, cycles=12, x1_start=0.5)
-    return (x1[10] - x1[11]) / x1[10]
-
-
 def cds_noise_steps(gain, cycles=40):
     """Lasting x1 steps over a1 from a unit OTA error in one phase 1 and one phase 2.
 
@@ -195,7 +188,7 @@ def loop_parameters(figures, with_noise):
     loop2 = 10 ** (figures["ota2_loop"]["dc_gain_db"] / 20)
     gain1 = loop1 / beta1()
     gain2 = loop2 / beta2()
-    params["l1"] = (cds_leak(gain1), f"ota1_loop: loop gain {loop1:.4g}, OTA gain {gain1:.4g}, CDS phase-table model")
+    params["l1"] = (leak_per_cycle(gain1), f"ota1_loop: loop gain {loop1:.4g}, OTA gain {gain1:.4g}, CDS phase-table model")
     params["l2"] = (((CS2 + CD2) / CI2) / gain2, f"ota2_loop: loop gain {loop2:.4g}, OTA gain {gain2:.4g}, (Cs2 + Cd2) / (Ci2 A2)")
     params["c2"] = (figures["int2_gain"]["input_gain"], "int2_gain: x2 step over x1, settled by OTA2's own gain")
     params["e2"] = (0.0, "int2_gain: OTA2's finite gain is inside the measured c2")

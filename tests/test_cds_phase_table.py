@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cds_charge import CdsIntegrator, plain_leak, run
+from cds_charge import CdsIntegrator, leak_per_cycle as leak, plain_leak, run
 
 
 def per_cycle_gain(gain):
@@ -9,9 +9,6 @@ def per_cycle_gain(gain):
     return np.diff(x1)[5:].mean() / 0.1
 
 
-def leak(gain):
-    x1 = run(CdsIntegrator(gain=gain), vin=0.0, vdac=0.0, cycles=12, x1_start=0.5)
-    return (x1[10] - x1[11]) / x1[10]
 
 
 def test_gain_is_cs_over_ci():
