@@ -12,7 +12,10 @@ samples the input against a stored virtual ground (correlated double
 sampling), which cancels its OTA's offset and leaves the OTA's finite-gain
 error second order. The first integrator and its OTA are drawn in Magic
 from Tcl scripts, checked by DRC and LVS, and every bench that holds them
-simulates their extracted netlist.
+simulates their extracted netlist. A real-number SystemVerilog model of the
+loop, whose parameters come from block decks simulated at each corner,
+carries the SNDR, and a sinc-squared decimator by 128 follows the bitstream.
+The wake-up logic and the decimator go through the kit's OpenROAD flow.
 
 ```
             10 k                 x1                  x2
@@ -27,53 +30,64 @@ simulates their extracted netlist.
 ## Results
 
 Every figure below comes from one clean-clone run of `bash .ci/run` (commit
-d1c1904), which ran `signoff run` on both configurations at the corners tt
+e5211f7), which ran `signoff run` on both configurations at the corners tt
 (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C) and ff_hot (1.98 V,
 105 C, low R and C). irisum_int1 and irisum_ota1 were simulated from their
 extracted layout (capacitance only) in every bench that holds them (dc, wake,
-sleep, cte, offset, ota1_loop). Every other block was simulated from its
-hand-written schematic with estimated wire loads. No model figure exists yet.
-`signoff/irisum.toml` ended in SIGNOFF OPEN, with 17 of 22 rows met and the
-other 5 on the pending list. In that run `signoff/irisum_int1.toml` passed DRC,
-LVS, extraction, its charge_transfer row and its planted fault, and failed
-only on four unbounded goals that no run could see, which were then removed
-(a second clean-clone run of the whole of CI after that change, commit 77c4afb, exited 0 in 3029 s: `signoff/irisum.toml` again SIGNOFF OPEN with 17 of 22 rows, `signoff/irisum_int1.toml` SIGNOFF PASS).
+sleep, cte, offset, ota1_loop, and the model's block decks). Every other block
+was simulated from its hand-written schematic. `signoff/irisum.toml` ended in
+SIGNOFF PASS, all 22 items of its spec check passed (the stretch SNDR row
+is printed as missed and gates nothing), and `signoff/irisum_int1.toml` in
+SIGNOFF PASS. The whole run took 75 minutes (4492 s), of which the spec
+group of `signoff/irisum.toml` took 59 minutes (3537 s). The later
+commits add tests of the model command, move the CDS leak into
+`model/cds_charge.py` unchanged, and edit the documents, plots and pending
+reasons.
 
-| Row | Limit | Worst (corner) | Other corners | Netlist |
+| Row | Limit | Worst (corner) | Other corners | From |
 |---|---|---|---|---|
-| dc_mean_typical, 256-cycle mean error at -0.5 FS | at most 2% FS | 0% (tt) | | extracted core |
-| dc_mean, 256-cycle mean error at +0.8 FS | at most 2% FS | 0.47% (tt, ff_hot) | 0.31% ss_cold | extracted core |
-| charge_transfer, largest step at 55% CLK duty | at most 0.1% | 0.0055% (ss_cold) | 0.0021% tt, 0.00080% ff_hot | extracted core |
-| offset, input-referred, 30 mismatch samples | within 0.5 mV | -0.23 to +0.34 mV, 3 sigma about the mean (tt) | samples -0.09 to +0.30 mV | extracted core |
-| active_power | at most 60 uW | 33.0 uW (tt) | 23.0 uW ss_cold, 49.7 uW ff_hot, at +0.8 FS | extracted core |
-| powerdown_current, from VDDA | at most 1 uA | 0.019 uA (ff_hot) | 0.009 uA tt, 0.007 uA ss_cold | extracted core |
-| parked, integrator outputs from VCM asleep | at most 20 mV | 0.0045 mV (ss_cold) | | extracted core |
-| enable_to_ready | at most 20 us | 15.58 us (ss_cold) | 15.58 us tt and ff_hot | extracted core |
-| ready_order, least margin | at least 0 us | 1.953 us (tt, ss_cold) | 1.953 us ff_hot | extracted core |
+| dc_mean_typical, 256-cycle mean error at -0.5 FS | at most 2% FS | 0% (tt) | | transistors, extracted core |
+| dc_mean, 256-cycle mean error at +0.8 FS | at most 2% FS | 0.47% (tt, ff_hot) | 0.31% ss_cold | transistors, extracted core |
+| charge_transfer, largest step at 55% CLK duty | at most 0.1% | 0.0055% (ss_cold) | 0.0021% tt, 0.00080% ff_hot | transistors, extracted core |
+| offset, input-referred, 30 mismatch samples | within 0.5 mV | -0.23 to +0.34 mV, 3 sigma about the mean (tt) | | transistors, extracted core |
+| sndr, -6 dBFS 500 Hz over 2 kHz | at least 74 dB | 77.2 dB (ss_cold) | 78.1 dB tt, 77.5 dB ff_hot | model, noise estimated from .noise |
+| model_agreement, model against transistors at +0.8 FS | at most 2 counts | 2 counts (ff_hot) | 0 tt, 0 ss_cold | model and transistors, extracted core |
+| active_power | at most 60 uW | 33.0 uW (tt) | 23.0 uW ss_cold, 49.7 uW ff_hot, at +0.8 FS | transistors, extracted core |
+| powerdown_current, from VDDA | at most 1 uA | 0.019 uA (ff_hot) | 0.007 to 0.009 uA | transistors, extracted core |
+| parked, integrator outputs from VCM asleep | at most 20 mV | 0.0045 mV (ss_cold) | | transistors, extracted core |
+| enable_to_ready | at most 20 us | 15.58 us (ss_cold) | 15.58 us tt and ff_hot | transistors, extracted core |
+| ready_order, least margin | at least 0 us | 1.953 us (tt) | 1.953 us ss_cold and ff_hot | transistors, extracted core |
 | bias_startup, to 5% of final current | at most 6 us | 1.42 us (ss_cold) | 0.56 us at best | schematic |
 | bias_started, IB1 | at least 0.1 uA | 0.385 uA (ss_cold) | 0.690 uA at most | schematic |
 | ota1_dm_phase_margin | at least 60 deg | 80.6 deg (ss_cold) | up to 84.7 deg | extracted OTA1 |
 | ota1_cm_phase_margin | at least 45 deg | 95.0 deg (ff_hot) | up to 119.7 deg | extracted OTA1 |
-| ota2_dm_phase_margin | at least 60 deg | 83.4 deg (ff_hot) | | schematic |
-| ota2_cm_phase_margin | at least 45 deg | 84.3 deg (ff_hot) | | schematic |
-| logic_bench, wake-up RTL testbench failures | 0 | 0 | | RTL |
+| ota2_dm_phase_margin | at least 60 deg | 83.4 deg (ff_hot) | up to 86.8 deg | schematic |
+| ota2_cm_phase_margin | at least 45 deg | 84.3 deg (ff_hot) | up to 87.2 deg | schematic |
+| logic_bench, wake-up testbench around the model, failures | 0 | 0 | | RTL and model |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 | | RTL |
-| powerdown_current_stretch | at most 0.2 uA | 0.019 uA (ff_hot) | stretch, met | extracted core |
-| sndr, sndr_stretch, model_agreement | | not measured | the model is not built yet | |
-| logic_route, logic_setup_slack, logic_hold_slack | | not measured | the OpenROAD flow is not run yet | |
+| logic_route, route DRC and antenna violations | 0 | 0 | | OpenROAD flow |
+| logic_setup_slack, worst of slow and fast, 5% derate | at least 0 ns | 28.06 ns (slow) | 29.31 ns fast | OpenROAD flow, routed |
+| logic_hold_slack, worst of slow and fast, 5% derate | at least 0 ns | 0.158 ns (fast) | 0.635 ns slow | OpenROAD flow, routed |
+| sndr_stretch | at least 80 dB | 77.2 dB (ss_cold) | stretch, missed (signoff/pending) | model |
+| powerdown_current_stretch | at most 0.2 uA | 0.019 uA (ff_hot) | stretch, met | transistors, extracted core |
+
+The model's noise is an estimate from .noise, because ngspice's devices are
+silent in transient (see The model below). The four planted faults were
+caught: tests/faults/bias_kick_polarity.patch by bias_started (0.000003 uA at ss_cold),
+tests/faults/int2_dac_cap_side_halved.patch by sndr (47.3 to 52.2 dB, the
+model's b2 read from the int2_gain deck falls to about 0.13),
+tests/faults/ready_in_settle.patch by logic_bench (137 failures), and
+tests/faults/int1_ci_unit_swapped.patch by lvs of `signoff/irisum_int1.toml`.
 
 Other figures of the same run: the cte bench reads a DC gain from VIN to x1
 of 0.2499 at every corner (Cs/Ci = 0.25). The dc bench reads DOUT 18.1 to
 18.2 ns after CLK rises at ff_hot and 41.5 to 41.8 ns at ss_cold, and the
-ideal loop's own 256-cycle error is 0.78% FS at -0.5 FS and 0.31% at
-+0.8 FS. The reference pins carry 0.25 uA each at tt, -0.5 FS, apart from
-the supplies. VDDA draws 18.2 uA and VDDD 0.07 uA at tt while converting. In
-the wake bench READY rises at edge 8 and the integrators are released at
-edge 7, so ready_order reads one clock period less the latest settling. The
-sleep bench's worst case is CLK running from reset (copy a), and with CLK
-stopped high or low after ENABLE falls, VDDA draws 0.4 to 9 nA. The planted
-start-up fault (tests/faults/bias_kick_polarity.patch) was caught by
-bias_started at every corner.
+ideal loop's own error over the same 256 decisions is 0% at -0.5 FS and
+0.31% at +0.8 FS. The reference pins carry 0.25 uA each at tt, -0.5 FS,
+apart from the supplies. VDDA draws 18.2 uA and VDDD 0.07 uA at tt while
+converting. The sleep bench's worst case is CLK running from reset. The
+decimator routed with no violation, 48.10 ns of setup slack and 0.238 ns of
+hold slack (`make flow-sinc2` in the same run).
 
 ### Drawn core
 
@@ -95,6 +109,93 @@ side P. The figures come from the same run of `signoff/irisum_int1.toml`.
 The picture doc/irisum_int1_layout.png shows the drawn core. The crossed
 corners (slow and cold, fast and hot at low supply, passives against
 transistors) are in doc/crossings.md, where no row is missed.
+
+## The model
+
+`model/irisum_mod.sv` steps the loop once a clock period, as the equations
+of the plan's section Model read:
+
+    x1[n+1] = x1[n] (1 - l1) + a1 (1 - e1) (u[n] + vos1 + q1[n] - v[n])
+    x2[n+1] = x2[n] (1 - l2) + c2 x1[n] - b2 v[n] + q2[n]
+    v[n]    = sign(x2[n] + vosc)
+
+It runs in Icarus behind the same wake-up sequence as the circuit: the
+phases start with clk_en, the integrators are held while int_rst is high, and
+the receiver counts from the first CLK edge after READY, which is the second
+decision after the release. `model/irisum_model.py` is the command of the
+benches model_sndr and model_dc. At each corner it simulates the block decks
+below through the header and netlist that signoff hands it (the first
+integrator and OTA1 from their extraction), writes the parameters to the
+run's folder, prints each with the deck it came from in the run log, and
+runs the model.
+
+| Parameter | Deck | How |
+|---|---|---|
+| a1, e1 | model/decks/int1_gain.sp | the charge-transfer step on a shortened wake-up, settled gain and the normal step against a held phase 2 |
+| c2, b2 | model/decks/int2_gain.sp | one step of the second integrator from x1 = +0.1 and -0.1 V with D = 1 (e2 is inside c2) |
+| vos1 | benches/offset.sp | one nominal run, drift per cycle at zero input |
+| l1 | benches/ota1_loop.sp | loop gain at DC over the feedback factor 0.61, then the leak of the CDS phase-table model (model/cds_charge.py) at that OTA gain |
+| l2 | benches/ota2_loop.sp | (Cs2 + Cd2) / (Ci2 A2) |
+| vosc | model/decks/int1_gain.sp | only the sign, from the comparator's decision in phase 2 with the second integrator held at VCM |
+| q1 | model/decks/int1_noise.sp | .noise of the phase-1 sampling network (S's charge, both sides) and of OTA1 in its integrating-phase network; OTA1's noise at G is sampled in both phases, and the CDS phase-table model gives the lasting step each sample leaves in x1 (1.74 times the sample) |
+| q2 | model/decks/int2_noise.sp | .noise of Cs2's sampling network and of OTA2 in its integrating-phase network, at x2 |
+
+The noise is a seeded Gaussian sequence (seed 1) of those rms values, so it
+is an estimate from .noise and not a simulated sample of the circuit's noise.
+model_sndr runs 131072 cycles with a -6 dBFS (0.5 FS) tone on bin 128,
+500 Hz, and takes the SNDR over bins 4 to 512 (2 kHz) with a four-term
+Blackman-Harris window (`scripts/irisum_spectrum.py`). model_dc runs the
+same parameter decks without the noise decks, the model for 256 cycles at
++0.8 FS, and the transistor dc deck at the same corner, and prints the
+difference in ones.
+
+| Corner | a1 | e1 | vos1 (uV) | l1 | l2 | c2 | b2 | tie | q1 (uV rms) | q2 (uV rms) | SNDR (dB) | ones, model / transistors |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.24990 | -2.0e-5 | 14.5 | 2.0e-9 | 5.9e-5 | 0.4999 | 0.2496 | -1 | 436 | 463 | 78.06 | 231 / 231 |
+| ss_cold | 0.24990 | -6.1e-5 | 149.6 | 1.4e-9 | 4.8e-5 | 0.4998 | 0.2513 | +1 | 490 | 404 | 77.23 | 230 / 230 |
+| ff_hot | 0.24989 | -6.4e-6 | 22.5 | 4.8e-9 | 9.5e-5 | 0.4999 | 0.2479 | +1 | 490 | 545 | 77.46 | 229 / 231 |
+
+The table gives each corner's parameters as the CI run of commit e5211f7
+printed them (model_sndr and model_dc read the same decks and agree). At tt,
+q1 holds 93.8 uV a side of charge noise at S and 169 uV of OTA1's noise at G,
+which gives 416 of the 436 uV.
+
+The first decision after the release is made on an exactly balanced
+comparator, in the model and in the transistors, and its outcome in the
+transistor run is set by the solver's error, which no block deck can predict.
+At ff_hot the two take opposite ties, which costs the 2 counts of that corner
+(doc/failures.md, First decision after the release decided by the solver).
+
+## Decimator and the logic flow
+
+`rtl/irisum_sinc2.sv` is a sinc-squared decimator by 128: two wrapping
+16-bit integrators at 512 kHz, two differentiators at 4 kHz, a VALID strobe
+and a 16-bit word of -16384 to +16384. `make rtl` runs its self-checking
+testbench on the model's bitstream (ideal parameters): every word of a
+-6 dBFS 500 Hz tone against `scripts/irisum_sinc2.py` bit for bit, a DC
+stream's words against the mean of the bits each covers, all-ones and
+all-zeros streams past the first integrator's wrap, and a reset test that
+fails on any unknown output. On the model's tt bitstream of the CI run the words
+read 70.1 dB SNDR against 78.1 dB for the bitstream, because a sinc-squared filter
+after a second-order loop lets aliased quantization noise through, and the
+2 kHz band edge droops 7.84 dB (0.45 dB at 500 Hz). The words suit telemetry
+readings, and a finer filter can follow in the processor.
+
+`flow/irisum_flow.sh DESIGN` runs the kit's stock OpenROAD flow on
+sky130_fd_sc_hd with CORNERS = slow fast, then times the routed design at the
+slow and the fast Liberty corner one at a time with a 5% derate, and counts
+the router's DRC markers and the antenna violations. The bench wake_flow
+(`make -s flow-wake`) prints its figures for the logic rows, and
+`make flow-sinc2`, which CI runs, fails on any violation or negative slack
+of the decimator.
+
+| Design | Cells | Die | Violations | Setup slack, slow / fast | Hold slack, slow / fast | Flow time |
+|---|---|---|---|---|---|---|
+| irisum_wake | 36 (8 flops) | 60 x 60 um | 0 | 28.06 / 29.31 ns | 0.635 / 0.158 ns | 1.1 min (wake_flow) |
+| irisum_sinc2 | 619 (88 flops) | 124.7 x 124.7 um | 0 | 48.10 / 49.24 ns | 0.878 / 0.238 ns | 2.5 min |
+
+The worst setup slack of both is on the 50 ns bound of the asynchronous
+ENABLE and RESET paths, and the paths from CLK to CLK have more than 850 ns.
 
 ## Pins
 
@@ -118,38 +219,51 @@ the differential input divided by full scale.
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file: irisum_bias, irisum_ota1, irisum_int1, irisum_ota2, irisum_int2, irisum_comp, irisum_clkgen, the generated irisum_wake, and the top irisum_mod |
-| rtl/ | The wake-up state machine in SystemVerilog |
-| flow/ | Yosys synthesis of the wake-up logic and the Tcl script that writes its kit-cell SPICE netlist |
+| rtl/ | The wake-up state machine and the sinc-squared decimator in SystemVerilog |
+| flow/ | Yosys synthesis of the wake-up logic with the Tcl script that writes its kit-cell SPICE netlist, and the OpenROAD flow script, configurations, constraints and timing checks of the wake-up logic and the decimator |
 | benches/ | ngspice testbenches, one for each figure of the specification |
-| scripts/ | Python measurements of the benches' waveforms |
-| model/ | The charge-bookkeeping model of the first integrator's phase table |
+| model/ | The real-number loop model and its run bench, the command that simulates its block decks (model/decks/) and runs it, and the charge-bookkeeping model of the first integrator's phase table |
+| scripts/ | Python measurements of the benches' waveforms, the spectrum and SNDR, the decimator's reference filter, the wiring-capacitance report, and the datasheet's plots |
 | layout/ | Magic Tcl scripts that draw irisum_ota1 and irisum_int1 from the kit's device generators |
-| tests/ | Tests of the measurements and the phase table, test inputs in tests/cases/, planted faults in tests/faults/, and the wake-up RTL testbench in tests/rtl/ |
+| tests/ | Tests of the measurements, the spectrum, the decimator reference, the flow figures and the phase table, test inputs in tests/cases/, planted faults in tests/faults/, and the RTL testbenches in tests/rtl/ |
 | signoff/ | The two sign-off configurations (the whole modulator, and the drawn core of kind analog), the locked copies of the limits, and the pending list |
 | crossings/ | The crossed-corner configuration, outside signoff/ so that CI does not run it |
-| doc/ | Design review table, failure notes, the crossed-corner table and a picture of the drawn core |
+| doc/ | Datasheet with its plots, design review table, failure notes, the crossed-corner table and a picture of the drawn core |
 
 ## Using it
 
 The project needs the `signoff` command of this machine, with ngspice,
-Yosys, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 PDK under
+Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with the
+OpenROAD-flow-scripts under `FLOW_HOME`, and the SKY130 PDK under
 `PDK_ROOT`. Only a run whose
 last line is `SIGNOFF PASS` is signed off. Everything that is not met or not
 built yet is listed in `signoff/pending`, and until that list is empty a run
 ends in `SIGNOFF OPEN`.
 
-Set up the Python packages and run the tests:
+Set up the Python packages (numpy, pytest, and matplotlib for the
+datasheet's plots) and run the tests:
 
     python3 -m pip install -r requirements.txt
-    make netlist test rtl
+    make netlist test rtl            # rtl: wake-up logic on RTL and netlist, decimator
 
 Draw the core, run the whole modulator at the typical corner, then every
 check of the modulator and of the drawn core:
 
     make layout                      # build/layout/irisum_ota1.gds and irisum_int1.gds
     make sim BENCH=dc CORNER=tt      # signoff sim signoff/irisum.toml dc --corner tt
+    make sim BENCH=model_sndr        # the model's SNDR at tt, with its block decks
+    make flow-wake flow-sinc2        # OpenROAD flow of the wake-up logic and the decimator
     make signoff                     # signoff run signoff/irisum.toml
     signoff run signoff/irisum_int1.toml
+
+To draw a bitstream from the model, with ideal parameters or with a
+parameter file that a model_sndr run wrote:
+
+    python3 model/irisum_model.py stream --out bits.txt --u 0.3 --cycles 256
+    python3 model/irisum_model.py stream --out tone.txt --tone --cycles 131072 \
+        --params build/signoff/irisum/spec/model_sndr/tt/model_params.txt
+    python3 scripts/irisum_spectrum.py tone.txt --bin 128
+    python3 scripts/irisum_sinc2.py sndr tone.txt    # bitstream and decimated words
 
 `bash .ci/run` does all of this from a clean clone.
 
@@ -172,26 +286,31 @@ on three cores). The target as a whole has not been run. Its reference runs
 were made by hand at ss_cold, +0.8 and -0.5 FS, and at +0.8 FS today's deck
 differs from the reference from the first bit, compared over 20 bits
 (doc/failures.md, Whole-circuit run too slow). `make layout-picture` redraws doc/irisum_int1_layout.png from the
-built layout with scripts/layout_png.py.
+built layout with scripts/layout_png.py, and `make datasheet-plots` redraws
+the datasheet's plots from the typical corner of the last `make signoff`.
 
 ## Long runs
 
 The whole-circuit dc run is the longest. The times below are the wall times
-of each run in the clean-clone run above, with `signoff run` keeping the
-eight cores busy, so one run had about one core. The whole of `bash .ci/run`
-took 45 minutes (2699 s), of which the spec group of `signoff/irisum.toml`
-took 38 minutes.
+of each run in the clean-clone CI run above (commit e5211f7), with
+`signoff run` keeping the eight cores busy, so one run had about one core.
+The whole of `bash .ci/run` took 75 minutes (4492 s), of which the spec
+group of `signoff/irisum.toml` took 59 minutes and its faults 6 minutes.
 
 | Bench | Runs in `signoff run` | Time of one run | Target of Irisum architecture (CPU budget of CI) |
 |---|---|---|---|
-| dc | 4 (tt twice, ss_cold, ff_hot) | 34 to 38 min | 10 min |
-| wake | 3 | 5.8 to 6.8 min | 4 min |
-| sleep | 3 (three copies each) | 8.0 to 8.8 min | 4 min |
-| offset | 30 (tt, mismatch) | 0.8 to 1.2 min | 1 min |
-| cte | 3 in each configuration | 5.6 to 6.2 min | 4.4 min |
+| dc | 4 (tt twice, ss_cold, ff_hot) | 36.5 to 41.9 min | 10 min |
+| model_dc | 3 | 38.7 to 43.6 min (parameter decks about 3 min, then the dc deck) | 12 min |
+| model_sndr | 3 | 2.7 to 3.3 min | 3 min |
+| wake | 3 | 6.2 to 7.2 min | 4 min |
+| sleep | 3 (three copies each) | 7.9 to 8.6 min | 4 min |
+| offset | 30 (tt, mismatch) | 0.8 to 1.3 min | 1 min |
+| cte | 3 in each configuration | 6.5 to 6.9 min | 4.4 min |
 | startup, ota1_loop, ota2_loop, wake_rtl | 3, 3, 3, 1 | under 15 s | |
+| wake_flow | 1 | 1.1 min | |
+| `make flow-sinc2`, before `signoff run` | 1 | 2.5 min | |
 | irisum_int1.toml: layout, DRC, LVS, extraction | 1 | under 1 min | 5 min |
-| faults | 2 (start-up on its row, layout on lvs) | 15 s and 2 s | |
+| faults | 3 in irisum.toml (model_sndr at three corners for the model fault), 1 in irisum_int1.toml | 6 min and 4 s | 12 core-minutes |
 
 Measured alone on one core, a dc run takes 26.5 minutes at ss_cold on the
 extracted core, and wake 4.1 to 4.5 minutes a corner. The dc run misses its
@@ -199,3 +318,10 @@ extracted core, and wake 4.1 to 4.5 minutes a corner. The dc run misses its
 equal 256-bit stream, which today's deck itself fails, because the first
 decision after the release sees almost no input (doc/failures.md,
 Whole-circuit run too slow). This stands in signoff/pending as cpu_budget.
+
+## Open items
+
+`signoff/pending` lists what is not met or not built, and CI prints it:
+the stretch SNDR of 80 dB (the model reads 77.2 to 78.1 dB, limited by
+OTA1's sampled noise), the third-order loop, which is not built, and the
+CPU budget of CI above.

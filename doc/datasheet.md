@@ -119,7 +119,7 @@ A -6 dBFS tone is 0.5 V in amplitude, 354 mV rms. The 74 dB SNDR row therefore l
 
 kT/C noise alone would reach the row's 70.5 uV at Cs = 66 fF (105 C). Holding it to a quarter of the row's noise power (35 uV) needs Cs of at least 0.26 pF. Cs = 1 pF keeps it at 18.1 uV (6.6% of the row's noise power at 105 C), so the OTA noise, which CDS also doubles, and the quantization noise keep most of the budget. Irisum architecture estimates 25 uV in band with the OTA noise, an 83 dB thermal SNR.
 
-The model's noise comes from .noise, because ngspice's devices are silent in transient, so it is an estimate and not a simulated sample of the circuit. The int1_noise deck of the model_sndr bench gives 93.8 uV a side for the charge that S holds when its switch opens (Cs and Ch, referred to Cs), and 276 uV at OTA1's differential output in its integrating-phase network, which is 169 uV at G. Each sample of OTA1's noise at G leaves a lasting step of 1.74 times itself in x1, referred to the input, in each phase (the CDS phase-table model), so the model adds 436 uV rms a sample at the input, 38.6 uV in band, of which OTA1 gives 91% of the power. The thermal SNR is then 79.2 dB at tt, 4 dB below the plan's 83 dB, whose 25 uV assumed less OTA noise than this .noise run gives. Which of OTA1's devices dominate was not separated.
+The model's noise comes from .noise, because ngspice's devices are silent in transient, so it is an estimate and not a simulated sample of the circuit. At tt in the CI run of commit e5211f7, the int1_noise deck of the model_sndr bench gives 93.8 uV a side for the charge that S holds when its switch opens (Cs and Ch, referred to Cs), and 276 uV at OTA1's differential output in its integrating-phase network, which is 169 uV at G. Each sample of OTA1's noise at G leaves a lasting step of 1.74 times itself in x1, referred to the input, in each phase (the CDS phase-table model), so the model adds 436 uV rms a sample at the input, 38.6 uV in band, of which OTA1 gives 91% of the power. The thermal SNR is then 79.2 dB at tt, 4 dB below the plan's 83 dB, whose 25 uV assumed less OTA noise than this .noise run gives. Which of OTA1's devices dominate was not separated.
 
 The 10 kohm source and the input switch (about 10 kohm at ss_cold) charge Cs with a time constant of about 20 ns, so the sample settles to 0.1% in about 140 ns of the 820 ns phase.
 
@@ -235,6 +235,60 @@ The reference pins carry switched charge apart from the supplies, 0.25 uA each a
 
 ## Results
 
-The table of measured figures follows.
+The table gives every row of the specification with its worst corner. The figures come from the clean-clone CI run of commit e5211f7 (`bash .ci/run`, which runs `signoff run` on both configurations). Transistor figures are simulations of the whole circuit or a block with the first integrator and OTA1 from their extracted layout and every other block from its schematic. Model figures come from the real-number model with parameters from block decks at the same corner, and its noise is an estimate from .noise, because ngspice's devices are silent in transient.
+
+| Row of the specification | Limit | Worst (corner) | Other corners | From |
+|---|---|---|---|---|
+| Bitstream mean over 256 cycles, -0.5 FS, error (typical) | at most 2% FS | 0% (tt) | | transistors |
+| Bitstream mean over 256 cycles, +0.8 FS, error | at most 2% FS | 0.47% (tt, ff_hot) | 0.31% ss_cold | transistors |
+| Charge-transfer error after a full-scale step | at most 0.1% | 0.0055% (ss_cold) | 0.0021% tt, 0.0008% ff_hot | transistors, extracted core |
+| Input-referred offset, 3 sigma of 30 mismatch samples | within 0.5 mV | -0.23 to +0.34 mV (tt) | | transistors, schematic mismatch on the extracted core |
+| SNDR, -6 dBFS 500 Hz tone, 2 kHz band | at least 74 dB | 77.2 dB (ss_cold) | 78.1 dB tt, 77.5 dB ff_hot | model, noise estimated from .noise |
+| SNDR, stretch | at least 80 dB | 77.2 dB (ss_cold) | missed | model |
+| Model against transistors, 256-cycle mean at +0.8 FS | at most 2 counts | 2 counts (ff_hot) | 0 tt, 0 ss_cold | model and transistors |
+| Active power while converting | at most 60 uW | 33.0 uW (tt, -0.5 FS) | 23.0 uW ss_cold, 49.7 uW ff_hot (+0.8 FS) | transistors |
+| Power-down current from VDDA | at most 1 uA | 0.019 uA (ff_hot) | 0.007 uA ss_cold | transistors |
+| Power-down current, stretch | at most 0.2 uA | 0.019 uA (ff_hot) | met | transistors |
+| Integrators parked at VCM while asleep | at most 20 mV | 0.0045 mV (ss_cold) | | transistors |
+| ENABLE to READY | at most 20 us | 15.58 us (ss_cold) | 15.58 us tt, ff_hot | transistors |
+| READY after reset release and bias settling, margin | at least 0 | 1.953 us (tt) | 1.953 us | transistors |
+| Bias start-up to 5% | at most 6 us | 1.42 us (ss_cold) | | schematic |
+| Bias current after start-up | at least 0.1 uA | 0.385 uA (ss_cold) | | schematic |
+| OTA1 differential and common-mode phase margin | at least 60 and 45 deg | 80.6 deg (ss_cold) and 95.0 deg (ff_hot) | | extracted OTA1 |
+| OTA2 differential and common-mode phase margin | at least 60 and 45 deg | 83.4 and 84.3 deg (ff_hot) | | schematic |
+| Wake-up logic bench around the model, reset test | 0 failures, 0 unknown outputs | 0 and 0 | | RTL with the model |
+| Wake-up logic routed, violations | 0 | 0 | | OpenROAD flow |
+| Wake-up logic setup and hold slack, slow and fast, 5% derate | at least 0 ns | 28.06 ns setup, 0.158 ns hold | | OpenROAD flow, routed |
+
+"Transistors" means the whole circuit or a block with the first integrator and OTA1 from their extracted layout and the other blocks from their schematics.
+
+![Bitstream spectrum of the model at tt](model_spectrum.png)
+
+The spectrum above is the model's bitstream at tt with the -6 dBFS 500 Hz tone, 131072 cycles, from the model_sndr run of the same commit. The in-band floor sits near -110 dBFS a bin, and the noise rises at 40 dB a decade above the band.
+
+![Bitstream mean error against DC input](dc_transfer.png)
+
+The 256-cycle mean error of the model with the typical parameters (without noise, as model_dc runs it) moves by whole counts of 0.78% FS across the input range and stays within -0.4 to +1.1% FS. The ideal loop, counted over the same window, moves the same way. The markers are the transistor runs of the dc rows on the extracted first integrator.
+
+![Wake-up sequence](wake_sequence.png)
+
+The wake-up sequence above is case a of the wake bench at tt (ENABLE rising after power-up). The bias mirror gate settles within 1.5 us, the phases start after edge 5, int_rst falls at edge 7 and READY rises at edge 8, 15.58 us after ENABLE.
+
+![Drawn first integrator](irisum_int1_layout.png)
+
+The drawn first integrator is 192.4 x 223.6 um, with OTA1 below the capacitor array and the switch column along its right edge. It passes DRC and LVS in `signoff/irisum_int1.toml`.
 
 ## Decimated words
+
+The sinc-squared decimator by 128 (`rtl/irisum_sinc2.sv`) turns the bitstream into 16-bit words at 4 kHz. A word spans -16384 to +16384, so the mean of the bits it covers times 16384, and a DOUT stuck high reads +16384. VALID strobes for one CLK cycle with each new word. The first word after RESET covers only 128 bits, and every later word covers 255 with the weights 1, 2, ..., 128, ..., 2, 1.
+
+| Figure | Bitstream | Words | Source |
+|---|---|---|---|
+| SNDR, -6 dBFS 500 Hz, 2 kHz band, tt | 78.1 dB | 70.1 dB | model_sndr bitstream of the CI run at tt, words from `scripts/irisum_sinc2.py` |
+| SNDR, the same at ss_cold | 77.2 dB | 70.8 dB | the same at ss_cold |
+| SNDR, the same at ff_hot | 77.5 dB | 69.9 dB | the same at ff_hot |
+| SNDR, ideal loop | 85.4 dB | 70.1 dB | model with ideal parameters |
+| Droop at 500 Hz | | 0.45 dB | calculation of the filter's response |
+| Droop at 2 kHz | | 7.84 dB | calculation of the filter's response |
+
+The words lose about 8 dB against the bitstream, because a sinc-squared filter after a second-order loop lets the shaped quantization noise alias into the band. They serve telemetry readings as they are. For the full 74 dB, take the bitstream into a sharper filter in the processor. The decimator was routed by the kit's OpenROAD flow at the slow and fast corners with a 5% derate (no violation, 48.10 ns setup and 0.238 ns hold slack, `make flow-sinc2` in the same CI run).

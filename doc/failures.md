@@ -199,3 +199,7 @@ A `case` on a SystemVerilog string in Icarus matched every parameter name with i
 ### ngspice read a comparison as a redirection
 
 `let zero_decision = qzero > v(vdda)[0]/2` in the int1_gain deck was taken as output redirection, so nothing after it was printed and the deck gave no gain. The deck uses `gt`.
+
+### First decision after the release decided by the solver
+
+model_agreement read 2 counts at ff_hot (the model 229 ones, the transistors 231). A 13-cycle copy of the dc deck at ff_hot shows why: at edge 7 the second integrator is still at VCM, so the comparator sees exactly zero, D holds 1 through phase 1 and falls to 0 when P1 falls, and the first integration takes D = 0 (x1 = +0.451 and x2 = +0.248 at edge 8, which is a1 (0.8 + 1) and b2). The comparator on the int1_gain deck's held second integrator, read in the same phase 2, stays at 1 at ff_hot, so the model ties to +1 and its trajectory starts one DAC step away. With the tie at -1 the model gives 230 ones at ff_hot. The decision on an exactly balanced comparator is set by the solver's error in either simulation, and no block deck can predict it. The row holds at 2 counts. Holding D at a known level until the first decision sees a real input would remove this, as the note on the whole-circuit run time suggests.
