@@ -147,7 +147,7 @@ def cds_noise_steps(gain, cycles=40):
     for phase in (1, 2):
         integrator = CdsIntegrator(gain=gain)
         integrator.reset(0.0)
-        before = integrator.phase1(0.0)
+        integrator.phase1(0.0)
         integrator.phase2(0.0)
         before = integrator.phase1(0.0)
         integrator.vos = 1.0 if phase == 2 else 0.0
@@ -241,20 +241,25 @@ def build_model(folder):
     return binary
 
 
-def run_model(folder, params_path, out_path, plusargs):
-    """Run the loop and return the count of ones and the bitstream file."""
-    binary = build_model(folder)
+def run_binary(binary, params_path, out_path, plusargs, echo=True):
+    """Run a built model and return its count of ones and of bits."""
     command = ["vvp", "-n", str(binary), f"+out={out_path}"] + plusargs
     if params_path is not None:
         command.append(f"+params={params_path}")
     result = subprocess.run(command, capture_output=True, text=True)
-    sys.stdout.write("".join(f"irisum_model: vvp: {line}\n" for line in result.stdout.splitlines()))
+    if echo:
+        sys.stdout.write("".join(f"irisum_model: vvp: {line}\n" for line in result.stdout.splitlines()))
     if result.returncode != 0 or "$finish" not in result.stdout + result.stderr:
         raise ModelError(f"model run failed ({result.returncode}):\n{result.stdout}{result.stderr}")
     figures = parse_figures(result.stdout)
     if "ones" not in figures or "bits" not in figures:
         raise ModelError("model run printed no count of ones")
     return int(figures["ones"]), int(figures["bits"])
+
+
+def run_model(folder, params_path, out_path, plusargs):
+    """Build the model in folder, run it and return its count of ones and of bits."""
+    return run_binary(build_model(folder), params_path, out_path, plusargs)
 
 
 def deck_figures(names, header, netlist, folder):

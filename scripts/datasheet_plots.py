@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -129,13 +128,11 @@ def read_parameters(path):
 
 def model_ones(binary, params, out, u):
     """Ones of one 256-cycle model run at DC input u."""
-    command = ["vvp", "-n", str(binary), f"+out={out}", f"+params={params}", f"+u={u:.9g}",
-               f"+cycles={DC_CYCLES}", f"+seed={irisum_model.NOISE_SEED}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    figures = irisum_model.parse_figures(result.stdout)
-    if result.returncode != 0 or "ones" not in figures or figures.get("bits") != DC_CYCLES:
-        raise PlotError(f"model run at u = {u:g} failed ({result.returncode}):\n{result.stdout}{result.stderr}")
-    return int(figures["ones"])
+    ones, bits = irisum_model.run_binary(binary, params, out, [f"+u={u:.9g}", f"+cycles={DC_CYCLES}",
+                                                              f"+seed={irisum_model.NOISE_SEED}"], echo=False)
+    if bits != DC_CYCLES:
+        raise PlotError(f"model run at u = {u:g} gave {bits} bits, not {DC_CYCLES}")
+    return ones
 
 
 def count_error_pct(ones, u):
