@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= dc
 PYTHON ?= python3
 
-.PHONY: all netlist rebuilt layout layout-picture datasheet-plots test rtl sim signoff lock crossings g-drift bitstream-check clean flow-wake flow-sinc2
+.PHONY: all netlist rebuilt layout layout-picture datasheet-plots test rtl sim signoff lock crossings g-drift bitstream-check ready-edges clean flow-wake flow-sinc2
 
 all: netlist test
 
@@ -68,35 +68,50 @@ crossings:
 	mkdir -p build
 	scripts/crossings.sh > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
-# The dc deck's bitstreams against the same deck at reltol 1e-4, outside CI (about 2.5 h on three cores)
+# The dc deck's counts of ones and READY edges against the same deck at reltol
+# 1e-4 without device bypass, outside CI (about 2.5 h on four cores)
 BITSTREAM_DIR := build/bitstream
 BITSTREAM_RUNS := tt_vdiff_0.8 tt_vdiff_-0.5 ss_cold_vdiff_0.8 ss_cold_vdiff_-0.5
-REFERENCE_OPTION := .option method=gear reltol=1e-4 trtol=1
-REFERENCE_TRAN := tran 100n $$\&tstop
+FAST_OPTION := .option method=gear reltol=1e-3 trtol=1 klu bypass=1
+REFERENCE_OPTION := .option method=gear reltol=1e-4 trtol=1 klu
 
 bitstream-check:
 	rm -rf $(BITSTREAM_DIR)
 	mkdir -p $(BITSTREAM_DIR)/reference
-	signoff sim $(CONFIG) dc --corner tt,ss_cold --at vdiff=0.8,-0.5 -j 3 --out $(BITSTREAM_DIR)/fast; \
+	signoff sim $(CONFIG) dc_deck --corner tt,ss_cold --at vdiff=0.8,-0.5 -j 4 --out $(BITSTREAM_DIR)/fast; \
 	  echo "signoff sim exit $$?"
 	for run in $(BITSTREAM_RUNS); do \
-	  fast=$(BITSTREAM_DIR)/fast/spec/dc/$$run; reference=$(BITSTREAM_DIR)/reference/$$run; \
+	  fast=$(BITSTREAM_DIR)/fast/spec/dc_deck/$$run; reference=$(BITSTREAM_DIR)/reference/$$run; \
 	  mkdir -p $$reference; \
 	  cp $$fast/cells.spice $(BITSTREAM_DIR)/fast/spice/.spiceinit $$reference/; \
-	  sed -e 's/^\.option method=.*/$(REFERENCE_OPTION)/' -e 's/^tran .*/$(REFERENCE_TRAN)/' \
-	    $$fast/run.sp > $$reference/run.sp; \
-	  grep -qxF '$(REFERENCE_OPTION)' $$reference/run.sp || { echo "$$run: no .option method= line to replace"; exit 1; }; \
+	  sed -e 's/^$(FAST_OPTION)$$/$(REFERENCE_OPTION)/' $$fast/run.sp > $$reference/run.sp; \
+	  grep -qxF '$(REFERENCE_OPTION)' $$reference/run.sp || { echo "$$run: no fast .option line to replace"; exit 1; }; \
 	done
-	printf '%s\n' $(BITSTREAM_RUNS) | xargs -P 3 -I RUN sh -c \
+	printf '%s\n' $(BITSTREAM_RUNS) | xargs -P 4 -I RUN sh -c \
 	  'echo "reference RUN"; cd $(BITSTREAM_DIR)/reference/RUN && ngspice -b run.sp > run.log 2>&1 || echo "reference RUN: ngspice failed"'
 	status=0; \
 	for run in $(BITSTREAM_RUNS); do \
 	  echo "== $$run"; \
-	  $(PYTHON) scripts/irisum_measure.py compare $(BITSTREAM_DIR)/fast/spec/dc/$$run/dc.txt \
+	  $(PYTHON) scripts/irisum_measure.py compare $(BITSTREAM_DIR)/fast/spec/dc_deck/$$run/dc.txt \
 	    $(BITSTREAM_DIR)/reference/$$run/dc.txt || status=1; \
 	done; \
-	if [ $$status = 0 ]; then echo "bitstreams equal at every point"; else echo "bitstreams differ or are missing"; fi; \
+	if [ $$status = 0 ]; then echo "counts within 1 and READY at edge 8 at every point"; else echo "counts apart, READY off its edge, or runs missing"; fi; \
 	exit $$status
+
+# READY's edge in the dc deck's first 14 cycles at 21 inputs over +-0.8 FS and
+# three corners, outside CI (about 30 minutes on six cores)
+EDGES_DIR := build/ready_edges
+EDGES_JOBS ?= 6
+EDGES_INPUTS := -0.8,-0.72,-0.64,-0.56,-0.48,-0.4,-0.32,-0.24,-0.16,-0.08,0,0.08,0.16,0.24,0.32,0.4,0.48,0.56,0.64,0.72,0.8
+
+ready-edges:
+	rm -rf $(EDGES_DIR)
+	mkdir -p build
+	signoff sim $(CONFIG) dc_deck --corner tt,ss_cold,ff_hot --at vdiff=$(EDGES_INPUTS) --at cycles=14 \
+	  -j $(EDGES_JOBS) --out $(EDGES_DIR) > build/ready_edges.log 2>&1; echo "signoff sim exit $$?" >> build/ready_edges.log
+	cat build/ready_edges.log
+	$(PYTHON) scripts/irisum_measure.py edge-table $(EDGES_DIR)/spec/dc_deck > build/ready_edges.txt; \
+	  status=$$?; cat build/ready_edges.txt; exit $$status
 
 # Route the wake-up logic with the OpenROAD flow and print its figures
 flow-wake:

@@ -46,7 +46,7 @@ vdb_src db_src 0 pulse({vdd} 0 {tedge8 + 60n} 1n 1n {tclk - 1n} {2*tclk})
 xbdb db_src 0 0 vdda vdda db sky130_fd_sc_hd__buf_2
 
 * First integrator alone, its next stage as its sampling capacitance
-xbias vdda 0 bias_en ib1 ib2 irisum_bias
+xbias vdda 0 bias_en ib1 ib2 ib3 irisum_bias
 xclk vdda 0 clk clk_en p1 p1b p1e p1eb p2 p2b p2e p2eb cmp irisum_clkgen
 xint1 vdda 0 vinp vinn vrefp vrefn vcm x1p x1n d db
 + p1 p1b p1e p1eb p2 p2b p2e p2eb int_rst bias_en ib1 irisum_int1

@@ -51,11 +51,11 @@ vdb_src db_src 0 pulse({vdd} 0 {trelease + 60n} 1n 1n {tclk - 1n} {2*tclk})
 xbdb db_src 0 0 vdda vdda db sky130_fd_sc_hd__buf_2
 
 * First integrator with its clocks, bias and next stage
-xbias vdda 0 bias_en ib1 ib2 irisum_bias
+xbias vdda 0 bias_en ib1 ib2 ib3 irisum_bias
 xclk vdda 0 clk clk_en p1 p1b p1e p1eb p2 p2b p2e p2eb cmp irisum_clkgen
 xint1 vdda 0 vinp vinn vrefp vrefn vcm x1p x1n d db
 + p1 p1b p1e p1eb p2 p2b p2e p2eb int_rst bias_en ib1 irisum_int1
-xint2 vdda 0 x1p x1n vrefp vrefn vcm x2p x2n d db
+xint2 vdda 0 x1p x1n vrefp vrefn vcm x2p x2n d db 0
 + p1 p1b p1e p1eb p2 p2b p2e p2eb int_rst bias_en ib2 irisum_int2
 ccmp cmp 0 20f
 

@@ -4,8 +4,10 @@
 * between the sense capacitors and the sink gates (xdut.cmfb to xdut.cmfbg).
 * Both use Middlebrook double injection: a series voltage run and a shunt
 * current run, combined as T = (Tv Ti - 1) / (Tv + Ti + 2).
-
-.param iref = 0.25u
+*
+* The OTA gain is read at 20 Hz, where the loop is the capacitive network of
+* the integrating phase: the 100 Gohm closure resistors set the loop below
+* about 1 Hz, and OTA2's dominant pole sits at 1.0 to 1.4 kHz over the corners.
 
 * supplies and references
 Vdda vdda 0 {vdd}
@@ -17,8 +19,9 @@ Rrp vrp_src vrefp 100
 Vrn_src vrn_src 0 {vrefn}
 Rrn vrn_src vrefn 100
 
-* bias block stand-in
-Iib 0 ib {iref}
+* bias block at the corner, IB2 through a probe
+xbias vdda 0 en ib1 ib2 ib3 irisum_bias
+vib ib2 ib 0
 
 * static controls through kit buffers: EN high, RST low, P2 high
 Ven_src en_src 0 {vddd}
@@ -81,24 +84,27 @@ Rdcc cmref xdut.cmfb 40meg
 
 .control
 set num_threads=1
-save i(vdda) v(outp) v(outn) v(vcm)
+save i(vdda) i(vib) v(outp) v(outn) v(vcm)
 
-* idle current from a transient
+* bias current and idle current from a transient
 tran 10n 4u
+meas tran ib_avg avg i(vib) from=3u to=4u
 meas tran idd_avg avg i(vdda) from=3u to=4u
+let ib_ua = ib_avg*1e6
 let idd_ua = -idd_avg*1e6
-print idd_ua
+print ib_ua idd_ua
 meas tran vocm_p find v(outp) at=4u
 meas tran vocm_n find v(outn) at=4u
 let ocm_err_mv = 1000*(0.5*(vocm_p + vocm_n) - v(vcm)[length(v(vcm))-1])
 print ocm_err_mv
 
-* differential loop, voltage run
-save v(gp) v(gn) v(inp) v(inn) i(vdp) i(vdn) v(xdut.cmfb) v(xdut.cmfbg) i(vci)
+* differential loop, voltage run, with the OTA's own gain across its pins
+save v(outp) v(outn) v(gp) v(gn) v(inp) v(inn) i(vdp) i(vdn) v(xdut.cmfb) v(xdut.cmfbg) i(vci)
 alter @vdp[acmag] = 0.5
 alter @vdn[acmag] = 0.5
 ac dec 20 1m 1g
 let tv = -(v(gp) - v(gn))/(v(inp) - v(inn))
+let aota = (v(outp) - v(outn))/(v(inp) - v(inn))
 
 * differential loop, current run
 alter @vdp[acmag] = 0
@@ -111,7 +117,7 @@ let ti = (1 - ifwd)/ifwd
 let tdm = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdm_db = db(tdm)
 let tdm_ph = 180/pi*cph(tdm)
-let dc_gain_db = tdm_db[0]
+let aota_db = db(ac1.aota)
 let dm_ugf = -1
 meas ac dm_ugf when tdm_db=0 fall=1
 if dm_ugf > 0
@@ -124,7 +130,28 @@ if dm_ugf > 0
   end
   print dm_ugf_mhz
 end
-print dc_gain_db
+
+* OTA gain and loop gain where the loop is capacitive, and their ratio
+let loop_gain_db = -1000
+let ota_gain_db = -1000
+meas ac loop_gain_db find tdm_db at=20
+meas ac ota_gain_db find aota_db at=20
+if loop_gain_db > -999
+  if ota_gain_db > -999
+    let beta = 10^((loop_gain_db - ota_gain_db)/20)
+    print loop_gain_db ota_gain_db beta
+  end
+end
+
+* OTA pole, where its gain is 3 dB below the value at 20 Hz
+if ota_gain_db > -999
+  let pole_level = ota_gain_db - 3
+  let ota_pole_hz = -1
+  meas ac ota_pole_hz when aota_db=pole_level fall=1
+  if ota_pole_hz > 0
+    print ota_pole_hz
+  end
+end
 
 * common-mode loop, voltage run
 alter @idp[acmag] = 0
@@ -142,7 +169,6 @@ let tic = (1 - ifwdc)/ifwdc
 let tcm = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
 let tcm_db = db(tcm)
 let tcm_ph = 180/pi*cph(tcm)
-let cm_dc_gain_db = tcm_db[0]
 let cm_ugf = -1
 meas ac cm_ugf when tcm_db=0 fall=1
 if cm_ugf > 0
@@ -155,7 +181,6 @@ if cm_ugf > 0
   end
   print cm_ugf_mhz
 end
-print cm_dc_gain_db
 .endc
 
 .end

@@ -3,7 +3,8 @@ Irisum asleep, supply current and parked integrators
 * Three copies, each on its own supplies, and the worst of them is printed.
 * Copy a has ENABLE low from reset with CLK running. Copies b and c convert,
 * ENABLE falls in RUN, and CLK then stops high (b) or low (c), as a power
-* controller does between readings.
+* controller does between readings. Copy b converts with ORDER high, the
+* third-order loop, and keeps ORDER high asleep.
 
 .param tclk=1953.125n
 .param tstart=2u
@@ -44,13 +45,19 @@ bclk_high clk_high_src 0 v = max(v(clk_src), {vddd} * u(time - {tstop_high}))
 bclk_low clk_low_src 0 v = v(clk_src) * (1 - u(time - {tstop_low}))
 vrst_src rst_src 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
 ven_off en_off_src 0 0
+vord_high ord_high_src 0 {vddd}
+
+* Time points forced after each CLK edge
+.param tforce0={tstart}
+.include $ROOT/benches/force_edges.inc
 ven_run en_run_src 0 pwl(0 0 {tstart + 50n} 0 {tstart + 51n} {vddd} {tfall} {vddd} {tfall + 1n} 0)
 
 * Copy a: ENABLE low, CLK running
 xbclk_a clk_src 0 0 vddd_a vddd_a clk_a sky130_fd_sc_hd__buf_2
 xben_a en_off_src 0 0 vddd_a vddd_a enable_a sky130_fd_sc_hd__buf_2
 xbrst_a rst_src 0 0 vddd_a vddd_a reset_a sky130_fd_sc_hd__buf_2
-xa vdda_a vddd_a 0 vinp vinn vrefp vrefn vcm clk_a enable_a reset_a dout_a ready_a irisum_mod
+xbord_a en_off_src 0 0 vddd_a vddd_a order_a sky130_fd_sc_hd__buf_2
+xa vdda_a vddd_a 0 vinp vinn vrefp vrefn vcm clk_a enable_a reset_a order_a dout_a ready_a irisum_mod
 xffd_a dout_a clk_a 0 0 vddd_a vddd_a qd_a sky130_fd_sc_hd__dfxtp_1
 cdout_a dout_a 0 20f
 xffr_a ready_a clk_a 0 0 vddd_a vddd_a qr_a sky130_fd_sc_hd__dfxtp_1
@@ -60,7 +67,8 @@ cready_a ready_a 0 20f
 xbclk_b clk_high_src 0 0 vddd_b vddd_b clk_b sky130_fd_sc_hd__buf_2
 xben_b en_run_src 0 0 vddd_b vddd_b enable_b sky130_fd_sc_hd__buf_2
 xbrst_b rst_src 0 0 vddd_b vddd_b reset_b sky130_fd_sc_hd__buf_2
-xb vdda_b vddd_b 0 vinp vinn vrefp vrefn vcm clk_b enable_b reset_b dout_b ready_b irisum_mod
+xbord_b ord_high_src 0 0 vddd_b vddd_b order_b sky130_fd_sc_hd__buf_2
+xb vdda_b vddd_b 0 vinp vinn vrefp vrefn vcm clk_b enable_b reset_b order_b dout_b ready_b irisum_mod
 xffd_b dout_b clk_b 0 0 vddd_b vddd_b qd_b sky130_fd_sc_hd__dfxtp_1
 cdout_b dout_b 0 20f
 xffr_b ready_b clk_b 0 0 vddd_b vddd_b qr_b sky130_fd_sc_hd__dfxtp_1
@@ -70,7 +78,8 @@ cready_b ready_b 0 20f
 xbclk_c clk_low_src 0 0 vddd_c vddd_c clk_c sky130_fd_sc_hd__buf_2
 xben_c en_run_src 0 0 vddd_c vddd_c enable_c sky130_fd_sc_hd__buf_2
 xbrst_c rst_src 0 0 vddd_c vddd_c reset_c sky130_fd_sc_hd__buf_2
-xc vdda_c vddd_c 0 vinp vinn vrefp vrefn vcm clk_c enable_c reset_c dout_c ready_c irisum_mod
+xbord_c en_off_src 0 0 vddd_c vddd_c order_c sky130_fd_sc_hd__buf_2
+xc vdda_c vddd_c 0 vinp vinn vrefp vrefn vcm clk_c enable_c reset_c order_c dout_c ready_c irisum_mod
 xffd_c dout_c clk_c 0 0 vddd_c vddd_c qd_c sky130_fd_sc_hd__dfxtp_1
 cdout_c dout_c 0 20f
 xffr_c ready_c clk_c 0 0 vddd_c vddd_c qr_c sky130_fd_sc_hd__dfxtp_1
@@ -79,15 +88,15 @@ cready_c ready_c 0 20f
 .include $ROOT/spice/irisum_mod.spice
 
 * Gear, because trapezoidal ringing after a comparator decision flips the
-* latch in simulation. trtol=1, because with a looser truncation error the
-* kit flip-flops of the wake-up logic missed clock edges.
-.option method=gear reltol=1e-3 trtol=1
+* latch in simulation. Tolerances, KLU and device bypass as in the dc deck.
+.option method=gear reltol=1e-3 trtol=1 klu bypass=1
 
 .control
 set num_threads=1
 save v(vdda_a) i(vdda_a) i(vdda_b) i(vdda_c) i(vddd_a) i(vddd_b) i(vddd_c) v(vcm) v(ready_b) v(ready_c)
 save v(xa.x1p) v(xa.x1n) v(xa.x2p) v(xa.x2n) v(xb.x1p) v(xb.x1n) v(xb.x2p) v(xb.x2n)
 save v(xc.x1p) v(xc.x1n) v(xc.x2p) v(xc.x2n)
+save v(xa.x3p) v(xa.x3n) v(xb.x3p) v(xb.x3n) v(xc.x3p) v(xc.x3n)
 save v(xb.p1) v(xb.p2) v(xc.p1) v(xc.p2)
 tran 50n $&tstop
 
@@ -121,8 +130,11 @@ let phase_high_v = max(max(p1_b, p2_b), max(p1_c, p2_c))
 
 * largest distance of an integrator output from VCM, each copy
 let ea = max(max(abs(v(xa.x1p) - v(vcm)), abs(v(xa.x1n) - v(vcm))), max(abs(v(xa.x2p) - v(vcm)), abs(v(xa.x2n) - v(vcm))))
+let ea = max(ea, max(abs(v(xa.x3p) - v(vcm)), abs(v(xa.x3n) - v(vcm))))
 let eb = max(max(abs(v(xb.x1p) - v(vcm)), abs(v(xb.x1n) - v(vcm))), max(abs(v(xb.x2p) - v(vcm)), abs(v(xb.x2n) - v(vcm))))
+let eb = max(eb, max(abs(v(xb.x3p) - v(vcm)), abs(v(xb.x3n) - v(vcm))))
 let ec = max(max(abs(v(xc.x1p) - v(vcm)), abs(v(xc.x1n) - v(vcm))), max(abs(v(xc.x2p) - v(vcm)), abs(v(xc.x2n) - v(vcm))))
+let ec = max(ec, max(abs(v(xc.x3p) - v(vcm)), abs(v(xc.x3n) - v(vcm))))
 meas tran da max ea from=$&tavg0 to=$&tavg1
 meas tran db max eb from=$&tavg0 to=$&tavg1
 meas tran dc max ec from=$&tavg0 to=$&tavg1

@@ -12,7 +12,7 @@ vm1 vdda1 vdut1 0
 vin1 a1 0 pulse(0 {vdd} 5u 1n 1n 1 2)
 xbuf1 a1 0 0 vdda1 vdda1 en1 sky130_fd_sc_hd__buf_2
 xbufr1 vdda1 0 0 vdda1 vdda1 rst1 sky130_fd_sc_hd__buf_2
-xdut1 vdut1 0 en1 ib1a ib2a irisum_bias
+xdut1 vdut1 0 en1 ib1a ib2a ib3a irisum_bias
 vib1a ib1a d1a 0
 vib2a ib2a d2a 0
 xload1a vdda1 0 vcm vcm o1pa o1na vcm d1a en1 rst1 0 vdda1 0 vdda1 irisum_ota1
@@ -23,7 +23,7 @@ va2 vdda2 0 pwl(0 0 1u 0 11u {vdd})
 vm2 vdda2 vdut2 0
 xbuf2 vdda2 0 0 vdda2 vdda2 en2 sky130_fd_sc_hd__buf_2
 xbufr2 vdda2 0 0 vdda2 vdda2 rst2 sky130_fd_sc_hd__buf_2
-xdut2 vdut2 0 en2 ib1b ib2b irisum_bias
+xdut2 vdut2 0 en2 ib1b ib2b ib3b irisum_bias
 vib1b ib1b d1b 0
 vib2b ib2b d2b 0
 xload1b vdda2 0 vcm vcm o1pb o1nb vcm d1b en2 rst2 0 vdda2 0 vdda2 irisum_ota1

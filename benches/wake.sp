@@ -38,7 +38,7 @@ ven_a en_a_src 0 pwl(0 0 {tedge0 + 50n} 0 {tedge0 + 51n} {vddd})
 xben_a en_a_src 0 0 vddd_a vddd_a enable_a sky130_fd_sc_hd__buf_2
 vrst_a rst_a_src 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
 xbrst_a rst_a_src 0 0 vddd_a vddd_a reset_a sky130_fd_sc_hd__buf_2
-xa vdda_a vddd_a 0 vinp vinn vrefp vrefn vcm clk_a enable_a reset_a dout_a ready_a irisum_mod
+xa vdda_a vddd_a 0 vinp vinn vrefp vrefn vcm clk_a enable_a reset_a order_a dout_a ready_a irisum_mod
 xffd_a dout_a clk_a 0 0 vddd_a vddd_a qd_a sky130_fd_sc_hd__dfxtp_1
 cdout_a dout_a 0 20f
 xffr_a ready_a clk_a 0 0 vddd_a vddd_a qr_a sky130_fd_sc_hd__dfxtp_1
@@ -49,7 +49,7 @@ xbclk_b clk_src 0 0 vddd_b vddd_b clk_b sky130_fd_sc_hd__buf_2
 xben_b vddd_b 0 0 vddd_b vddd_b enable_b sky130_fd_sc_hd__buf_2
 vrst_b rst_b_src 0 pwl(0 {vddd} {treset_b} {vddd} {treset_b + 1n} 0)
 xbrst_b rst_b_src 0 0 vddd_b vddd_b reset_b sky130_fd_sc_hd__buf_2
-xb vdda_b vddd_b 0 vinp vinn vrefp vrefn vcm clk_b enable_b reset_b dout_b ready_b irisum_mod
+xb vdda_b vddd_b 0 vinp vinn vrefp vrefn vcm clk_b enable_b reset_b order_b dout_b ready_b irisum_mod
 xffd_b dout_b clk_b 0 0 vddd_b vddd_b qd_b sky130_fd_sc_hd__dfxtp_1
 cdout_b dout_b 0 20f
 xffr_b ready_b clk_b 0 0 vddd_b vddd_b qr_b sky130_fd_sc_hd__dfxtp_1
@@ -57,10 +57,18 @@ cready_b ready_b 0 20f
 
 .include $ROOT/spice/irisum_mod.spice
 
+* ORDER low, the second-order loop, in both copies
+vord_src ord_src 0 0
+xbord_a ord_src 0 0 vddd_a vddd_a order_a sky130_fd_sc_hd__buf_2
+xbord_b ord_src 0 0 vddd_b vddd_b order_b sky130_fd_sc_hd__buf_2
+
+* Time points forced after each CLK edge
+.param tforce0={tedge0 - 4*tclk}
+.include $ROOT/benches/force_edges.inc
+
 * Gear, because trapezoidal ringing after a comparator decision flips the
-* latch in simulation. trtol=1, because with a looser truncation error the
-* kit flip-flops of the wake-up logic missed clock edges.
-.option method=gear reltol=1e-3 trtol=1
+* latch in simulation. Tolerances, KLU and device bypass as in the dc deck.
+.option method=gear reltol=1e-3 trtol=1 klu bypass=1
 
 .control
 set num_threads=1

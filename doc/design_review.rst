@@ -5,8 +5,9 @@ The plan (Irisum architecture) was reviewed before design work by reviewers
 who had only the specification, the plan and the locked rows. Each finding below was worked as
 a concrete failing case, the plan was corrected, and the fix is covered by the
 test or run named in the last column. A second reading of the plan added the
-cases C1 and C2, and a review of the first landing added R12 to R18.
-The rows name the file or bench that covers each fix.
+cases C1 and C2, and a review of the first landing added R12 to R18. A
+review of the model, logic and drawn-core landing and of the third-order
+plan added R19 to R27. The rows name the file or bench that covers each fix.
 
 .. list-table::
    :header-rows: 1
@@ -216,3 +217,102 @@ The rows name the file or bench that covers each fix.
        cycles with the tone on bin 128 and takes the SNDR over bins 4 to
        512 (``scripts/irisum_spectrum.py``, whose tests include a wrong-bin
        case).
+   * - R19
+     - The kT/C part of q1 was read as the charge on S over Cs, as if phase 2
+       moved all of it onto Ci. Two charges freeze when P1E falls, on S and
+       on G, and G's share returns at the next phase 1, so the term was about
+       98 uV a side where the phase table gives about 148 uV.
+     - medium
+     - ``model/cds_charge.py`` gives the lasting step in x1 of a voltage on S
+       when P1E falls and of one on the input plate when P1 falls, and the
+       noise deck ``model/decks/int1_noise.sp`` reads that combination with G
+       held by OTA1's loop. The datasheet's noise budget follows it.
+     - ``tests/test_cds_phase_table.py`` checks both transfers against the
+       charge bookkeeping. Row sndr at every corner (model_sndr).
+   * - R20
+     - The loop benches and the model's decks fed OTA1 and OTA2 from an ideal
+       current at every corner, and built OTA1's network with the budget's
+       0.3 pF at G and 0.2 pF at S, so the phase margins, l1, l2 and q1 were
+       not the corner's.
+     - medium
+     - The loop benches and the model's gain and noise decks take IB from
+       irisum_bias at the corner. Bench ota1_loop is a command that reads
+       G's and S's capacitance from the extracted netlist of the drawn core
+       and builds OTA1's network with them.
+     - Rows ota1_dm_phase_margin, ota1_cm_phase_margin,
+       ota2_dm_phase_margin and ota2_cm_phase_margin at every corner; the
+       parameters that model_sndr and dc print in their run logs.
+   * - R21
+     - The OTA gain was read at 1 mHz, where the benches' DC-closure
+       resistors close the loop, so the gains came out 1.6 to 2 times high
+       and l1 and l2 low.
+     - low
+     - The gain is read where the loop is capacitive, between the closure's
+       corner and the OTA's dominant pole (README, The model).
+     - The parameter table of the README; ``tests/test_irisum_model.py``.
+   * - R22
+     - In the second-order loop the first decision after the release saw
+       x2 = 0 exactly, so the solver's error decided it, and the model and
+       the transistors took opposite ties at ff_hot (model_agreement at 2
+       counts, its limit).
+     - medium
+     - With ord3 low, DHOLD holds comparator 1's clock off from sleep through
+       the decision at edge 7, so D stays low and the first integration takes
+       v = -1 in every run. The model holds v the same way
+       (``rtl/irisum_wake.sv``, ``spice/irisum_dsel.spice``,
+       ``model/irisum_mod.sv``).
+     - Row model_agreement at every corner, from the dc bench. The RTL
+       testbench checks DHOLD at every edge in both orders and the model's
+       256 bits against the ideal loop with the held decision, bit for bit.
+       The dsel bench counts comparator clock pulses while DHOLD is high.
+   * - R23
+     - No row of the third-order plan could fail with the third integrator
+       dead: the count at +0.7 FS does not move and the SNDR with noise stays
+       above 74 dB.
+     - high
+     - A noise-free model row with c1, c2 and f1 to f3 from block decks of
+       irisum_int2, irisum_int3 and irisum_sum at the corner, and the
+       transistors' x3 peak held to the model's.
+     - Rows order3_sqnr (model_order3) and order3_x3_peak (order3) at every
+       corner. The planted fault ``tests/faults/int3_bias_switch_swapped.patch``
+       leaves OTA3 unbiased and is caught by order3_sqnr.
+   * - R24
+     - The third-order blocks sit in the top, so every whole-circuit run
+       grows and CI would pass 100 minutes with seven long runs besides.
+     - high
+     - The dc bench is the command that runs the transistor deck and the
+       model, so model_agreement reads dc.delta_counts and model_dc is gone.
+       The whole-circuit decks run with KLU and device bypass, which passed
+       the plan's acceptance rule (doc/failures.md, Whole-circuit run with
+       the third-order blocks).
+     - CI wall time; the README's table of run times; ``make
+       bitstream-check``.
+   * - R25
+     - The third-order whole circuit ran at tt only, while x3's clip,
+       comparator 2's delay against the adder and OTA2 driving Cs3 are corner
+       effects.
+     - medium
+     - The order3 command bench runs the whole circuit with ORDER high and
+       the model at tt, ss_cold and ff_hot.
+     - Rows order3_dc, order3_agreement and order3_x3_peak at every corner;
+       rows order3_adder_settled and order3_adder_weights on the sum bench.
+   * - R26
+     - Holding D low through the decision at edge 7 in the third-order loop
+       helps nothing, since that decision sees y = u, and it pushes x3 into
+       its clip at +0.5 FS.
+     - medium
+     - DHOLD is low whenever ord3 is high.
+     - The RTL testbench's edge table in both orders; row order3_range.
+   * - R27
+     - A solver step that spanned the kit flip-flops' transitions at a CLK
+       edge let one flop's new output reach another's D on the same edge:
+       the wake-up logic held SETTLE two cycles longer, READY rose at edge
+       10, and the wake bench would have passed it against 20 us.
+     - high
+     - The whole-circuit decks force a time point every 0.1 ns through the
+       2 ns after each rising CLK edge and more coarsely after each falling
+       one (``benches/force_edges.inc``). The posts of dc, order3 and wake
+       fail unless READY rises at edge 8.
+     - The edge check in every whole-circuit run (``scripts/irisum_measure.py``
+       and its tests). ``make ready-edges`` runs the dc deck's first 14
+       cycles at 21 inputs and three corners (doc/failures.md).

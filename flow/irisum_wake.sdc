@@ -17,7 +17,7 @@ set_timing_derate -late -cell_delay 1.05
 set_timing_derate -late -net_delay 1.05
 
 # Drivers and loads
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CLK ENABLE RESET}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {CLK ENABLE RESET ORDER}]
 set_load 0.02 [all_outputs]
 
 # ENABLE and RESET are asynchronous to CLK. When the clear is released, every flop
@@ -31,6 +31,12 @@ set_output_delay -clock CLK 0 [get_ports BIAS_EN]
 set_max_delay 50 -ignore_clock_latency -from [get_ports {ENABLE RESET}]
 set_false_path -hold -from [get_ports {ENABLE RESET}]
 
+# ORDER is asynchronous as well. It reaches only the sampling flop, which has
+# no clear and is read two edges later, so it gets the same bound.
+set_input_delay -clock CLK 0 [get_ports ORDER]
+set_max_delay 50 -ignore_clock_latency -from [get_ports ORDER]
+set_false_path -hold -from [get_ports ORDER]
+
 # Registered outputs are captured on the next CLK rise. The 20 ns cover the
 # receiver's setup and the wiring across the macro.
 set_output_delay -clock CLK -max 20 [get_ports {INT_RST READY}]
@@ -40,3 +46,9 @@ set_output_delay -clock CLK -min 0 [get_ports {INT_RST READY}]
 # pin's 45% duty, so CLK_EN gets 117.7 ns.
 set_output_delay -clock CLK -clock_fall -max 117.7 [get_ports CLK_EN]
 set_output_delay -clock CLK -clock_fall -min 0 [get_ports CLK_EN]
+
+# DHOLD gates comparator 1's clock in irisum_dsel. A fall after phase 1 has
+# started only delays that decision, which has most of the phase to resolve,
+# and ORD3 changes only while the phases are stopped, so both get CLK_EN's bound.
+set_output_delay -clock CLK -clock_fall -max 117.7 [get_ports {ORD3 DHOLD}]
+set_output_delay -clock CLK -clock_fall -min 0 [get_ports {ORD3 DHOLD}]

@@ -8,7 +8,7 @@ package require json
 
 set module irisum_wake
 set supply_ports {VDDD VSS}
-set port_order {CLK ENABLE RESET BIAS_EN CLK_EN INT_RST READY}
+set port_order {CLK ENABLE RESET ORDER BIAS_EN CLK_EN INT_RST READY ORD3 DHOLD}
 set output_buffer sky130_fd_sc_hd__buf_2
 set kit_spice $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -160,6 +160,7 @@ foreach cell [dict keys $cells] {
 
 # Buffer every output
 lappend lines "* output buffers"
+set buffer_count 0
 foreach port $port_order {
   if {[dict get $ports $port direction] ne "output"} {
     continue
@@ -177,6 +178,7 @@ foreach port $port_order {
     }
   }
   lappend lines "Xbuf_[string tolower $port] [join $nodes] $output_buffer"
+  incr buffer_count
 }
 
 # Add wire load estimates on nets with a large fan-out
@@ -203,7 +205,7 @@ foreach line $lines {
 }
 puts $handle ".ends $module"
 close $handle
-puts "wake_spice: wrote $spice_path with [expr {$instance + 4}] cells"
+puts "wake_spice: wrote $spice_path with [expr {$instance + $buffer_count}] cells"
 foreach entry $cell_summary {
   puts "  $entry"
 }

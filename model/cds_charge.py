@@ -5,6 +5,9 @@ from dataclasses import dataclass
 import numpy as np
 
 
+FROZEN = ("input", "summing", "gate", "left", "output")
+
+
 @dataclass
 class CdsIntegrator:
     """Half circuit of the CDS integrator, voltages taken from VCM.
@@ -38,8 +41,13 @@ class CdsIntegrator:
         self.vs = 0.0
         self.ci_left = self.vg
 
-    def phase1(self, vin):
-        """Sample phase: returns x1, the output that the next stage samples."""
+    def phase1(self, vin, frozen=None):
+        """Sample phase: returns x1, the output that the next stage samples.
+
+        frozen adds errors to the voltages that the switches freeze when
+        phase 1 ends: "input" on Cs's input plate (P1), "summing" on S,
+        "gate" on G and "left" on Ci's left plate (P1E), "output" on OUT.
+        """
         # gather the charge that joins G when Ci's left plate returns from S
         q_island = (self.ch * (self.vg - self.vs) + self.cg * self.vg
                     + self.ci * (self.ci_left - self.vout))
@@ -53,14 +61,23 @@ class CdsIntegrator:
         self.vs = 0.0
         self.ci_left = self.vg
         self.vin_sampled = vin
+        if frozen:
+            unknown = set(frozen) - set(FROZEN)
+            if unknown:
+                raise ValueError(f"unknown frozen voltage {sorted(unknown)}")
+            self.vin_sampled += frozen.get("input", 0.0)
+            self.vs += frozen.get("summing", 0.0)
+            self.vg += frozen.get("gate", 0.0)
+            self.ci_left += frozen.get("left", 0.0)
+            self.vout += frozen.get("output", 0.0)
         return self.vout
 
     def phase2(self, vdac):
         """Integrate phase: Cs's input plate moves from VIN to VDAC."""
         a = self.gain
         q_g = self.ch * (self.vg - self.vs) + self.cg * self.vg - self.leak * self.phase_s
-        q_s = (self.cs * (0.0 - self.vin_sampled) + self.ch * (0.0 - self.vg)
-               + self.ci * (self.ci_left - self.vout))
+        q_s = (self.cs * (self.vs - self.vin_sampled) + self.ch * (self.vs - self.vg)
+               + self.csp * self.vs + self.ci * (self.ci_left - self.vout))
 
         # unknowns VS, VG, VOUT
         matrix = np.array([
@@ -84,12 +101,57 @@ def run(integrator, vin, vdac, cycles, x1_start=0.0):
     return np.array(samples)
 
 
-def leak_per_cycle(gain):
+def leak_per_cycle(gain, **caps):
     """Fraction of x1 lost a cycle with no input, at OTA gain."""
-    x1 = run(CdsIntegrator(gain=gain), vin=0.0, vdac=0.0, cycles=12, x1_start=0.5)
+    x1 = run(CdsIntegrator(gain=gain, **caps), vin=0.0, vdac=0.0, cycles=12, x1_start=0.5)
     return (x1[10] - x1[11]) / x1[10]
 
 
 def plain_leak(gain, cs=1e-12, ci=4e-12, cg=0.3e-12):
     """Per-cycle leak of a plain (uncompensated) integrator of the same gain."""
     return (cs + cg) / (gain * ci)
+
+
+def _lasting_step(integrator, disturb, cycles):
+    """x1 change over a1 that one disturbed cycle leaves, after cycles more."""
+    integrator.reset(0.0)
+    integrator.phase1(0.0)
+    integrator.phase2(0.0)
+    before = integrator.phase1(0.0)
+    disturb(integrator)
+    for _ in range(cycles):
+        after = integrator.phase1(0.0)
+        integrator.phase2(0.0)
+    return (after - before) * integrator.ci / integrator.cs
+
+
+def frozen_steps(gain, cycles=40, **caps):
+    """Lasting x1 step over a1 from a unit error on each voltage frozen as phase 1 ends.
+
+    Each error is applied alone.  Errors that the OTA's loop couples (S and
+    OUT while it holds G) must be combined with these weights, not summed
+    as powers.
+    """
+    steps = {}
+    for name in FROZEN:
+        def disturb(integrator, name=name):
+            integrator.phase2(0.0)
+            integrator.phase1(0.0, frozen={name: 1.0})
+            integrator.phase2(0.0)
+        steps[name] = _lasting_step(CdsIntegrator(gain=gain, **caps), disturb, cycles)
+    return steps
+
+
+def ota_steps(gain, cycles=40, **caps):
+    """Lasting x1 steps over a1 from a unit OTA error at G in one phase 1 and one phase 2."""
+    steps = []
+    for phase in (1, 2):
+        def disturb(integrator, phase=phase):
+            integrator.vos = 1.0 if phase == 2 else 0.0
+            integrator.phase2(0.0)
+            integrator.vos = 1.0 if phase == 1 else 0.0
+            integrator.phase1(0.0)
+            integrator.vos = 0.0
+            integrator.phase2(0.0)
+        steps.append(_lasting_step(CdsIntegrator(gain=gain, **caps), disturb, cycles))
+    return tuple(steps)

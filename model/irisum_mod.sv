@@ -7,6 +7,8 @@ module irisum_mod (
   input  logic BIAS_EN,
   input  logic CLK_EN,
   input  logic INT_RST,
+  input  logic ORD3,
+  input  logic DHOLD,
   input  real  VIN,
   output logic DOUT,
   output logic BIAS_OK
@@ -24,6 +26,20 @@ module irisum_mod (
   real vosc = 0.0;
   real q1_rms = 0.0;
   real q2_rms = 0.0;
+
+  // Third-order loop: INT2's gain with its DAC parked, INT3, the adder's
+  // weights, comparator 2's tie and each state's clip at its OTA's range
+  real ciff_c1 = 0.5;
+  real ciff_c2 = 0.5;
+  real ciff_f1 = 3.20;
+  real ciff_f2 = 2.30;
+  real ciff_f3 = 0.704;
+  real l3 = 0.0;
+  real vosc2 = 0.0;
+  real q3_rms = 0.0;
+  real x1_max = 0.8;
+  real x2_max = 0.8;
+  real x3_max = 0.8;
   real bias_settle_ns = 6000.0;
   real dout_delay_ns = 40.0;
   integer seed = 1;
@@ -31,8 +47,9 @@ module irisum_mod (
   // Integrator states and the held decision, in units of full scale
   real x1 = 0.0;
   real x2 = 0.0;
+  real x3 = 0.0;
   real v = -1.0;
-  real q1, q2;
+  real q1, q2, q3;
   logic enable_q = 1'b0;
   integer decisions = 0;
 
@@ -70,6 +87,17 @@ module irisum_mod (
     else if (name == "vosc")           vosc = value;
     else if (name == "q1_rms")         q1_rms = value;
     else if (name == "q2_rms")         q2_rms = value;
+    else if (name == "ciff_c1")        ciff_c1 = value;
+    else if (name == "ciff_c2")        ciff_c2 = value;
+    else if (name == "ciff_f1")        ciff_f1 = value;
+    else if (name == "ciff_f2")        ciff_f2 = value;
+    else if (name == "ciff_f3")        ciff_f3 = value;
+    else if (name == "l3")             l3 = value;
+    else if (name == "vosc2")          vosc2 = value;
+    else if (name == "q3_rms")         q3_rms = value;
+    else if (name == "x1_max")         x1_max = value;
+    else if (name == "x2_max")         x2_max = value;
+    else if (name == "x3_max")         x3_max = value;
     else if (name == "bias_settle_ns") bias_settle_ns = value;
     else if (name == "dout_delay_ns")  dout_delay_ns = value;
     else $fatal(1, "irisum_mod: unknown parameter %0s", name);
@@ -81,6 +109,12 @@ module irisum_mod (
     uniform1 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
     uniform2 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
     return $sqrt(-2.0 * $ln(uniform1)) * $cos(6.283185307179586 * uniform2);
+  endfunction
+
+  function automatic real clip(input real x, input real limit);
+    if (x > limit)  return limit;
+    if (x < -limit) return -limit;
+    return x;
   endfunction
 
   // Bias settles a fixed time after BIAS_EN rises and drops with it
@@ -107,22 +141,39 @@ module irisum_mod (
   always @(posedge INT_RST) begin
     x1 = 0.0;
     x2 = 0.0;
+    x3 = 0.0;
   end
 
-  // Phase 1: the comparator decides at its start
-  always @(posedge CLK)
+  // Phase 1: a comparator decides at its start. While DHOLD is high in the
+  // second-order loop comparator 1 is not clocked and D stays low. The
+  // adder took VIN in the phase 2 before, and the states at its end.
+  // Decide a few ns after the edge, as the comparators' clocks follow P1, so
+  // that DHOLD falling at edge 8 releases the decision of that edge.
+  always @(posedge CLK) begin
+    #3;
     if (enable_q) begin
-      v = (x2 + vosc >= 0.0) ? 1.0 : -1.0;
+      if (ORD3)       v = (VIN + ciff_f1 * x1 + ciff_f2 * x2 + ciff_f3 * x3 + vosc2 >= 0.0) ? 1.0 : -1.0;
+      else if (DHOLD) v = -1.0;
+      else            v = (x2 + vosc >= 0.0) ? 1.0 : -1.0;
       decisions = decisions + 1;
       DOUT <= #(dout_delay_ns) (v > 0.0);
     end
+  end
 
-  // Phase 2: both integrators take their charge
+  // Phase 2: the integrators take their charge
   always @(negedge CLK) begin
     #1;
     if (INT_RST) begin
       x1 = 0.0;
       x2 = 0.0;
+      x3 = 0.0;
+    end else if (enable_q && ORD3) begin
+      q1 = q1_rms * gaussian();
+      q2 = q2_rms * gaussian();
+      q3 = q3_rms * gaussian();
+      x3 = clip(x3 * (1.0 - l3) + ciff_c2 * x2 + q3, x3_max);
+      x2 = clip(x2 * (1.0 - l2) + ciff_c1 * x1 + q2, x2_max);
+      x1 = clip(x1 * (1.0 - l1) + a1 * (1.0 - e1) * (VIN + vos1 + q1 - v), x1_max);
     end else if (enable_q) begin
       q1 = q1_rms * gaussian();
       q2 = q2_rms * gaussian();

@@ -4,10 +4,13 @@ module irisum_wake (
   input  logic CLK,
   input  logic ENABLE,
   input  logic RESET,
+  input  logic ORDER,
   output logic BIAS_EN,
   output logic CLK_EN,
   output logic INT_RST,
-  output logic READY
+  output logic READY,
+  output logic ORD3,
+  output logic DHOLD
 );
 
   // State codes
@@ -22,9 +25,11 @@ module irisum_wake (
   logic   awake;
   logic   clear;
   logic   enable_meta, enable_sync;
+  logic   order_sample;
   logic [1:0] state, state_next;
   logic [1:0] count, count_next;
-  logic   clk_en_q, int_rst_q, ready_q;
+  logic   ord3_next;
+  logic   clk_en_q, int_rst_q, ready_q, ord3_q, dhold_q;
 
   // Start the bias while ENABLE is synchronised
   assign awake   = ENABLE & ~RESET;
@@ -44,6 +49,12 @@ module irisum_wake (
       enable_sync <= enable_meta;
     end
   end
+
+  // Sample ORDER up to the edge at which the first synchroniser stage rises,
+  // then hold it. This flop has no clear, so its input never changes as the
+  // clear is released and it cannot miss a recovery time.
+  always_ff @(posedge CLK)
+    if (!enable_meta) order_sample <= ORDER;
 
   // Sequence SLEEP, BIAS, SETTLE, RUN
   always_comb begin
@@ -73,6 +84,9 @@ module irisum_wake (
     endcase
   end
 
+  // Load the loop order as SLEEP hands over to BIAS, and hold it to the next sleep
+  assign ord3_next = (state == SLEEP && state_next == BIAS) ? order_sample : ord3_q;
+
   // Register the state and every output that gates analog clocks or resets
   always_ff @(posedge CLK or posedge clear) begin
     if (clear) begin
@@ -81,17 +95,23 @@ module irisum_wake (
       clk_en_q  <= 1'b0;
       int_rst_q <= 1'b1;
       ready_q   <= 1'b0;
+      ord3_q    <= 1'b0;
+      dhold_q   <= 1'b1;
     end else begin
       state     <= state_next;
       count     <= count_next;
       clk_en_q  <= (state_next == SETTLE) || (state_next == RUN);
       int_rst_q <= !(state_next == RUN || (state_next == SETTLE && count_next == SETTLE_LAST));
       ready_q   <= (state_next == RUN);
+      ord3_q    <= ord3_next;
+      dhold_q   <= !ord3_next && (state_next != RUN);
     end
   end
 
   assign CLK_EN  = clk_en_q;
   assign INT_RST = int_rst_q;
+  assign ORD3    = ord3_q;
+  assign DHOLD   = dhold_q;
 
   // Release the integrators one cycle before READY, in the last SETTLE cycle,
   // so READY follows the release by a clock period rather than a gate delay.

@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.."
 
 config=crossings/irisum_crossings.toml
 corners="ss_cold_rclow ff_hot_lowsupply ff_hot_rchigh sf_cold sf_hot fs_cold fs_hot"
-benches="${BENCHES:-startup ota1_loop ota2_loop comp clkgen cte sleep}"
+benches="${BENCHES:-startup ota1_loop ota2_loop comp clkgen cte sleep int3 sum dsel}"
 jobs="${JOBS:-2}"
 out=build/crossings
 mkdir -p "$out"

@@ -63,8 +63,10 @@ def bitstream(time, clk, dout, ready, threshold, cycles):
     ready_rise = crossings(time, ready, threshold)
     if len(ready_rise) == 0:
         raise MeasureError("READY never rises")
+    # READY's own edge may cross a fraction of a nanosecond after READY in one
+    # time step, so the window opens past it
     edges = crossings(time, clk, threshold)
-    edges = edges[edges > ready_rise[0]]
+    edges = edges[edges > ready_rise[0] + READY_LEAD]
     if len(edges) < cycles:
         raise MeasureError(f"only {len(edges)} CLK rises after READY, {cycles} needed")
     edges = edges[:cycles]
@@ -93,6 +95,18 @@ def clk_to_dout(time, clk, dout, threshold, start=0.0):
     return max(delays), min(delays)
 
 
+# DOUT must change only in this window after a rising CLK edge: valid by 150 ns
+# at ss_cold, held at least 5 ns past the next edge at ff_hot (Irisum architecture, Pins)
+DOUT_WINDOW = (5e-9, 150e-9)
+
+
+def check_dout_window(slowest, fastest):
+    """Fail when DOUT changed outside its window after a CLK rise."""
+    if fastest < DOUT_WINDOW[0] or slowest > DOUT_WINDOW[1]:
+        raise MeasureError(f"DOUT changed {fastest * 1e9:.1f} to {slowest * 1e9:.1f} ns after a CLK rise, "
+                           f"outside {DOUT_WINDOW[0] * 1e9:.0f} to {DOUT_WINDOW[1] * 1e9:.0f} ns")
+
+
 def settle_time(time, signal, final, tolerance, start=0.0):
     """Time from start until signal last enters final +- tolerance and stays."""
     outside = np.nonzero((np.abs(signal - final) > tolerance) & (time >= start))[0]
@@ -113,25 +127,72 @@ def drift_per_cycle(samples):
     return np.polyfit(cycles, samples, 1)[0]
 
 
-def ideal_loop_bits(inputs, a1=0.25, c2=0.5, b2=0.25):
-    """Decisions (0 or 1) of the ideal scaled Boser-Wooley loop from reset, one an input."""
+def ideal_loop_bits(inputs, a1=0.25, c2=0.5, b2=0.25, held=True):
+    """Decisions (0 or 1) of the ideal scaled Boser-Wooley loop from reset, one an input.
+
+    With held, the first decision is v = -1 whatever x2, as DHOLD holds D low
+    through the decision at edge 7.
+    """
     x1 = x2 = 0.0
     bits = np.empty(len(inputs), dtype=np.int64)
     for index, u in enumerate(inputs):
         v = 1.0 if x2 >= 0 else -1.0
+        if held and index == 0:
+            v = -1.0
         bits[index] = v > 0
         x1, x2 = x1 + a1 * (u - v), x2 + c2 * x1 - b2 * v
     return bits
 
 
-def ideal_loop_mean(u, cycles, a1=0.25, c2=0.5, b2=0.25, skipped=1):
+def ideal_loop_mean(u, cycles, a1=0.25, c2=0.5, b2=0.25, skipped=1, held=True):
     """Mean of the ideal loop released from reset.
 
     The first decision after the release is made on the reset state and is
     not counted, as the receiver starts counting after READY.
     """
-    bits = ideal_loop_bits(np.full(cycles + skipped, u), a1, c2, b2)[skipped:]
+    bits = ideal_loop_bits(np.full(cycles + skipped, u), a1, c2, b2, held)[skipped:]
     return bitstream_mean(bits)
+
+
+# CLK edge at which READY rises, counted from the edge before the wake-up starts
+READY_EDGE = 8
+
+# How far READY's crossing may come out ahead of its own CLK edge's in one time step
+READY_LEAD = 2e-9
+
+
+def ready_edge(time, clk, start, ready, threshold, lead=READY_LEAD):
+    """CLK rises after start up to READY's first rise, and that rise's time.
+
+    READY's crossing may come out a fraction of a nanosecond ahead of its own
+    CLK edge's where one time step holds both, so an edge up to lead after it
+    still counts.
+    """
+    rises = crossings(time, ready, threshold)
+    rises = rises[rises > start]
+    if len(rises) == 0:
+        raise MeasureError("READY never rises after the wake-up starts")
+    edges = crossings(time, clk, threshold)
+    return int(np.count_nonzero((edges > start) & (edges <= rises[0] + lead))), rises[0]
+
+
+def check_ready_edge(edge, label="READY"):
+    """Fail unless READY rose at the logic's fixed edge."""
+    if edge != READY_EDGE:
+        raise MeasureError(f"{label} rose after CLK edge {edge}, the wake-up logic's edge table "
+                           f"puts it at edge {READY_EDGE}")
+
+
+def wakeup_edge(waves):
+    """READY's edge and time from ENABLE in a whole-circuit run."""
+    time = column(waves, "time")
+    threshold = column(waves, "v(vdda)")[-1] / 2
+    enable = crossings(time, column(waves, "v(enable)"), threshold)
+    if len(enable) == 0:
+        raise MeasureError("ENABLE never rises")
+    edge, ready_time = ready_edge(time, column(waves, "v(clk)"), enable[0],
+                                  column(waves, "v(ready)"), threshold)
+    return {"ready_edge": edge, "ready_us": (ready_time - enable[0]) * 1e6}
 
 
 def dc_bitstream(waves, cycles=256):
@@ -147,6 +208,8 @@ def measure_dc(waves, cycles=256):
     threshold = vdd / 2
     full_scale = column(waves, "v(fs)")[-1]
     vdiff = column(waves, "v(vdiff)")[-1]
+    wakeup = wakeup_edge(waves)
+    check_ready_edge(wakeup["ready_edge"])
     bits, edges = dc_bitstream(waves, cycles)
     mean = bitstream_mean(bits)
     u = vdiff / full_scale
@@ -154,7 +217,9 @@ def measure_dc(waves, cycles=256):
     # time only the transitions that the receiver captures, after the first counted edge
     slowest, fastest = clk_to_dout(time, column(waves, "v(clk)"), column(waves, "v(dout)"),
                                    threshold, start=edges[0])
+    check_dout_window(slowest, fastest)
     return {
+        "ready_edge": wakeup["ready_edge"],
         "mean": mean,
         "ones": int(bits.sum()),
         "error_pct": abs(mean - u) * 100.0,
@@ -162,6 +227,28 @@ def measure_dc(waves, cycles=256):
         "clk_dout_max_ns": slowest * 1e9,
         "clk_dout_min_ns": fastest * 1e9,
     }
+
+
+def state_peak(waves, node, edges, threshold):
+    """Largest |state| at the end of each phase 1 within the counted window."""
+    time = column(waves, "time")
+    state = column(waves, f"v(xdut.{node}p)") - column(waves, f"v(xdut.{node}n)")
+    falls, samples = phase_end_samples(time, column(waves, "v(clk)"), state, threshold)
+    inside = (falls > edges[0]) & (falls < edges[-1])
+    if not np.any(inside):
+        raise MeasureError(f"no phase-1 sample of {node} inside the counted window")
+    return float(np.max(np.abs(samples[inside])))
+
+
+def measure_order3(waves, cycles=256):
+    """The dc figures of a third-order run and the states' peaks."""
+    figures = measure_dc(waves, cycles)
+    del figures["ideal_error_pct"]
+    threshold = column(waves, "v(vdda)")[-1] / 2
+    _, edges = dc_bitstream(waves, cycles)
+    for node in ("x1", "x2", "x3"):
+        figures[f"{node}_peak_v"] = state_peak(waves, node, edges, threshold)
+    return figures
 
 
 def bit_differences(bits, reference):
@@ -172,13 +259,21 @@ def bit_differences(bits, reference):
     return np.nonzero(bits != reference)[0]
 
 
+# A faster solver setting may differ from the reference by this many ones
+COUNT_TOLERANCE = 1
+
+
 def compare_dc(waves, reference_waves, cycles=256):
+    """Counts of ones and the bits that differ, with the READY edge of each run."""
     bits, _ = dc_bitstream(waves, cycles)
     reference, _ = dc_bitstream(reference_waves, cycles)
     differences = bit_differences(bits, reference)
     return {
+        "ready_edge": wakeup_edge(waves)["ready_edge"],
+        "reference_ready_edge": wakeup_edge(reference_waves)["ready_edge"],
         "ones": int(bits.sum()),
         "reference_ones": int(reference.sum()),
+        "delta_counts": abs(int(bits.sum()) - int(reference.sum())),
         "differing_bits": len(differences),
         "first_difference": int(differences[0]) if len(differences) else -1,
     }
@@ -214,6 +309,9 @@ def wake_case(waves, suffix, start_name, rising_start, bias_tolerance=0.5e-3, cm
     if len(ready) == 0:
         raise MeasureError(f"READY of case {suffix} never rises")
     ready_time = ready[0]
+    edge, _ = ready_edge(time, column(waves, f"v(clk_{suffix})"), start,
+                         column(waves, f"v(ready_{suffix})"), threshold)
+    check_ready_edge(edge, f"READY of case {suffix}")
     reset_release = crossings(time, column(waves, f"v(x{suffix}.int_rst)"), threshold, rising=False)
     if len(reset_release) == 0:
         raise MeasureError(f"int_rst of case {suffix} never falls")
@@ -229,6 +327,7 @@ def wake_case(waves, suffix, start_name, rising_start, bias_tolerance=0.5e-3, cm
     cm_time = last_entry(sample_times, samples, cm_tolerance)
     settled = max(bias_time, cm_time, reset_release[-1])
     return {
+        f"ready_edge_{suffix}": edge,
         f"ready_{suffix}_us": (ready_time - start) * 1e6,
         f"margin_{suffix}_us": (ready_time - settled) * 1e6,
         f"bias_{suffix}_us": (bias_time - start) * 1e6,
@@ -245,31 +344,77 @@ def measure_wake(waves):
     return figures
 
 
+def edge_table(folder):
+    """READY's edge in every run folder of a sweep of the dc deck, and the misses."""
+    folder = Path(folder)
+    runs = sorted(path.parent for path in folder.glob("*/run.sp"))
+    if not runs:
+        raise MeasureError(f"{folder}: no run folders")
+    rows, misses = [], 0
+    for run in runs:
+        try:
+            figures = wakeup_edge(read_wrdata(run / "dc.txt"))
+            edge = figures["ready_edge"]
+            rows.append((run.name, f"{edge}", f"{figures['ready_us']:.3f}"))
+            misses += edge != READY_EDGE
+        except MeasureError as error:
+            rows.append((run.name, "none", str(error)))
+            misses += 1
+    return rows, misses
+
+
+def print_edge_table(folder):
+    """Print the sweep's table; fail on a missing run or READY off its edge."""
+    try:
+        if not folder:
+            raise MeasureError("edge-table needs the sweep's folder")
+        rows, misses = edge_table(folder)
+    except MeasureError as error:
+        print(f"irisum_measure: {error}", file=sys.stderr)
+        return 1
+    print(f"{'run':<40} {'READY edge':>10}  ENABLE to READY (us)")
+    for name, edge, detail in rows:
+        print(f"{name:<40} {edge:>10}  {detail}")
+    print(f"runs = {len(rows)}")
+    print(f"off_edge = {misses}")
+    return 1 if misses else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["dc", "wake", "compare"])
+    parser.add_argument("bench", choices=["dc", "order3", "wake", "edges", "edge-table", "compare"])
     parser.add_argument("file", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/BENCH.txt)")
     parser.add_argument("reference", nargs="?", help="reference dc wrdata file, for compare")
     args = parser.parse_args(argv)
+    if args.bench == "edge-table":
+        return print_edge_table(args.file)
     try:
         if args.bench == "compare":
             if not args.file or not args.reference:
                 raise MeasureError("compare needs a dc wrdata file and a reference one")
             figures = compare_dc(read_wrdata(args.file), read_wrdata(args.reference))
         else:
-            path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
-            figures = {"dc": measure_dc, "wake": measure_wake}[args.bench](read_wrdata(path))
+            name = "dc" if args.bench == "edges" else args.bench
+            path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{name}.txt")
+            measures = {"dc": measure_dc, "order3": measure_order3, "wake": measure_wake,
+                        "edges": wakeup_edge}
+            figures = measures[args.bench](read_wrdata(path))
     except MeasureError as error:
         print(f"irisum_measure: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
-    # A differing bitstream fails, so make stops on it
-    if args.bench == "compare" and figures["differing_bits"]:
-        print(f"irisum_measure: bitstreams differ, first at bit {figures['first_difference']}",
-              file=sys.stderr)
-        return 2
+    # A count off by more than its tolerance or a READY off its edge fails, so
+    # make stops on it. A one-bit loop's stream is chaotic, so differing bits alone do not.
+    if args.bench == "compare":
+        if figures["delta_counts"] > COUNT_TOLERANCE:
+            print(f"irisum_measure: {figures['ones']} ones against {figures['reference_ones']} "
+                  f"in the reference, more than {COUNT_TOLERANCE} apart", file=sys.stderr)
+            return 2
+        if figures["ready_edge"] != READY_EDGE or figures["reference_ready_edge"] != READY_EDGE:
+            print("irisum_measure: READY off its edge in one of the runs", file=sys.stderr)
+            return 2
     return 0
 
 

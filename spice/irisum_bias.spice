@@ -1,5 +1,5 @@
 * Irisum bias generator
-.subckt irisum_bias VDDA VSS EN IB1 IB2
+.subckt irisum_bias VDDA VSS EN IB1 IB2 IB3
 
 * enable inverter
 xinvp enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -49,6 +49,11 @@ xo1cb IB1 vpc ao1 VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 * IB2 output, one unit
 xo2 ao2 vp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo2c IB2 vpc ao2 VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* IB3 output for the third integrator, one unit. irisum_int3 opens its end in
+* second-order mode, which starves this branch.
+xo3 ao3 vp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo3c IB3 vpc ao3 VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up: enb falling or the supply rising pulls kick low, and the injector feeds vn
 * until a cascoded mirror copy restores kick. The copy is cascoded so that a low vp with

@@ -61,22 +61,22 @@ vdb_src db_src 0 0
 xbdb db_src 0 0 vdda vdda db sky130_fd_sc_hd__buf_2
 
 * Copy a with the comparator
-xbiasa vdda 0 bias_en ib1a ib2a irisum_bias
+xbiasa vdda 0 bias_en ib1a ib2a ib3a irisum_bias
 xclka vdda 0 clka clk_en p1a p1ba p1ea p1eba p2a p2ba p2ea p2eba cmpa irisum_clkgen
 xint1a vdda 0 vinp vinn vrefp vrefn vcm x1pa x1na d db
 + p1a p1ba p1ea p1eba p2a p2ba p2ea p2eba int_rst bias_en ib1a irisum_int1
-xint2a vdda 0 x1pa x1na vrefp vrefn vcm x2pa x2na d db
+xint2a vdda 0 x1pa x1na vrefp vrefn vcm x2pa x2na d db 0
 + p1a p1ba p1ea p1eba p2a p2ba p2ea p2eba int_rst bias_en ib2a irisum_int2
 xcompa vdda 0 x2pa x2na cmpa qa qba bias_en irisum_comp
 cqa qa 0 80f
 cqba qba 0 60f
 
 * Copy h
-xbiash vdda 0 bias_en ib1h ib2h irisum_bias
+xbiash vdda 0 bias_en ib1h ib2h ib3h irisum_bias
 xclkh vdda 0 clkh clk_en p1h p1bh p1eh p1ebh p2h p2bh p2eh p2ebh cmph irisum_clkgen
 xint1h vdda 0 vinp vinn vrefp vrefn vcm x1ph x1nh d db
 + p1h p1bh p1eh p1ebh p2h p2bh p2eh p2ebh int_rst bias_en ib1h irisum_int1
-xint2h vdda 0 x1ph x1nh vrefp vrefn vcm x2ph x2nh d db
+xint2h vdda 0 x1ph x1nh vrefp vrefn vcm x2ph x2nh d db 0
 + p1h p1bh p1eh p1ebh p2h p2bh p2eh p2ebh int_rst bias_en ib2h irisum_int2
 ccmph cmph 0 20f
 

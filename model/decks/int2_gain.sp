@@ -3,7 +3,9 @@ Irisum model parameters: second-integrator input and DAC gains
 * Two copies of the second integrator with their clock generator and bias,
 * fed x1 = +0.1 V and -0.1 V from a low source impedance as OTA1 drives it,
 * with D = 1.  One integration step moves x2 by c2 x1 - b2 in each copy, so
-* their difference gives c2 and their sum b2.
+* their difference gives c2 and their sum b2.  The model sets ord3: with
+* ord3 = 1 the integrator runs as in the third-order loop, ORD3 high and both
+* DAC bits low, so the difference gives c1 and the sum should be nil.
 
 .param tclk=1953.125n
 .param tstart=0.2u
@@ -49,8 +51,10 @@ xbclken clken_src 0 0 vddd vddd clk_en sky130_fd_sc_hd__buf_2
 vrst_src rst_src 0 pwl(0 {vddd} {trelease + 0.3n} {vddd} {trelease + 1.3n} 0)
 xbrst rst_src 0 0 vddd vddd int_rst sky130_fd_sc_hd__buf_2
 
-* D = 1 throughout
-vd_src d_src 0 {vddd}
+* D = 1 throughout in the second-order loop, both bits low in the third
+vord_src ord_src 0 {ord3*vddd}
+xbord ord_src 0 0 vddd vddd ord3 sky130_fd_sc_hd__buf_2
+vd_src d_src 0 {(1 - ord3)*vddd}
 xbd d_src 0 0 vdda vdda d sky130_fd_sc_hd__buf_2
 vdb_src db_src 0 0
 xbdb db_src 0 0 vdda vdda db sky130_fd_sc_hd__buf_2
@@ -59,15 +63,15 @@ xclk vdda 0 clk clk_en p1 p1b p1e p1eb p2 p2b p2e p2eb cmp irisum_clkgen
 ccmp cmp 0 20f
 
 * Copy p, x1 positive, with its own bias block
-xbiasp vdda 0 bias_en ib1p ib2p irisum_bias
-xint2p vdda 0 xpp xpn vrefp vrefn vcm x2pp x2pn d db
+xbiasp vdda 0 bias_en ib1p ib2p ib3p irisum_bias
+xint2p vdda 0 xpp xpn vrefp vrefn vcm x2pp x2pn d db ord3
 + p1 p1b p1e p1eb p2 p2b p2e p2eb int_rst bias_en ib2p irisum_int2
 cx2pp x2pp 0 20f
 cx2pn x2pn 0 20f
 
 * Copy n, x1 negative
-xbiasn vdda 0 bias_en ib1n ib2n irisum_bias
-xint2n vdda 0 xnp xnn vrefp vrefn vcm x2np x2nn d db
+xbiasn vdda 0 bias_en ib1n ib2n ib3n irisum_bias
+xint2n vdda 0 xnp xnn vrefp vrefn vcm x2np x2nn d db ord3
 + p1 p1b p1e p1eb p2 p2b p2e p2eb int_rst bias_en ib2n irisum_int2
 cx2np x2np 0 20f
 cx2nn x2nn 0 20f

@@ -6,8 +6,6 @@ Irisum model parameters: second-integrator noise from .noise
 * the noise left at x2 when phase 2 ends.  Both are integrated from 10 kHz,
 * and ngspice's integrated noise is in volts rms.
 
-.param iref = 0.25u
-
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vcm_src vcm_src 0 {vcm}
@@ -25,8 +23,8 @@ xcs s a sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xsws_n s vdda vcm 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xsws_p s 0 vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* OTA2 in its integrating phase, with the bias block's current as a source
-iib 0 ib {iref}
+* OTA2 in its integrating phase, biased from the bias block at the corner
+xbias vdda 0 en ib1 ib ib3 irisum_bias
 ven_src en_src 0 {vddd}
 vrst_src rst_src 0 0
 vp1_src p1_src 0 0

@@ -1,30 +1,46 @@
 # Irisum
 
-Irisum is a second-order, one-bit, fully differential switched-capacitor
-delta-sigma modulator on SKY130 1.8 V devices. It is a hard macro for a
-processor's power controller, which digitizes an on-die telemetry voltage
-to 74 dB SNDR in a 2 kHz band at under 60 uW and sleeps below 1 uA between
-readings, from a 1.62 to 1.98 V supply over -20 to 105 C.
+Irisum is a one-bit, fully differential switched-capacitor delta-sigma
+modulator on SKY130 1.8 V devices. It is a hard macro for a processor's
+power controller, which digitizes an on-die telemetry voltage to 74 dB SNDR
+in a 2 kHz band at under 60 uW and sleeps below 1 uA between readings, from
+a 1.62 to 1.98 V supply over -20 to 105 C.
 
-The loop is a scaled Boser-Wooley structure with two delaying integrators,
-run from a 512 kHz clock (oversampling ratio 128). The first integrator
-samples the input against a stored virtual ground (correlated double
-sampling), which cancels its OTA's offset and leaves the OTA's finite-gain
-error second order. The first integrator and its OTA are drawn in Magic
-from Tcl scripts, checked by DRC and LVS, and every bench that holds them
-simulates their extracted netlist. A real-number SystemVerilog model of the
-loop, whose parameters come from block decks simulated at each corner,
-carries the SNDR, and a sinc-squared decimator by 128 follows the bitstream.
-The wake-up logic and the decimator go through the kit's OpenROAD flow.
+With ORDER low the loop is a scaled Boser-Wooley structure of second order
+with two delaying integrators, run from a 512 kHz clock (oversampling ratio
+128). The first integrator samples the input against a stored virtual ground
+(correlated double sampling), which cancels its OTA's offset and leaves the
+OTA's finite-gain error second order. With ORDER high the same first
+integrator drives a third-order loop with input feed-forward (CIFF): the
+second integrator loses its DAC, a third integrator follows it, and a passive
+adder sums the input and the three states for a second comparator, whose
+decision a static select puts on D. The first integrator and its OTA are
+drawn in Magic from Tcl scripts, checked by DRC and LVS, and every bench that
+holds them simulates their extracted netlist. A real-number SystemVerilog
+model of both loops, whose parameters come from block decks simulated at
+each corner, carries the SNDR, and a sinc-squared decimator by 128 follows
+the bitstream. The wake-up logic and the decimator go through the kit's
+OpenROAD flow.
 
 ```
+ Second order, ORDER low
             10 k                 x1                  x2
- VINP/VINN --/\/-- [INT1: CDS, OTA1] ---> [INT2: OTA2] ---> [COMP: StrongARM + SR] --+--> DOUT
-                       ^ DAC +-Vref         ^ DAC                                    |
-                       +--------------------+------------------- D, DB -------------+
- CLK --> [WAKE FSM, VDDD] --> bias_en, clk_en, int_rst, READY
- CLK --> [CLKGEN, gated by clk_en] --> P1 P1E P2 P2E (and complements) --> INT1, INT2, COMP
- [BIAS: beta multiplier + start-up, gated by bias_en] --> IB1 (OTA1), IB2 (OTA2)
+ VINP/VINN --/\/-- [INT1: CDS, OTA1] ---> [INT2: OTA2] ---> [COMP1: StrongARM + SR] --+
+                       ^ DAC +-Vref         ^ DAC                                     |
+                       +--------------------+-------------- D, DB <-- [DSEL] <--------+--> DOUT
+
+ Third order, ORDER high (CIFF)
+            10 k                 x1                  x2                  x3
+ VINP/VINN --/\/-- [INT1: CDS, OTA1] -+-> [INT2: OTA2] -+-> [INT3: OTA2] -+
+      |                ^ DAC +-Vref    |    (no DAC)     |                 |
+      |                |               v                 v                 v
+      +----------------|-------> [SUM: u + 3.20 x1 + 2.30 x2 + 0.704 x3] --> [COMP2] --+
+                       |                                                               |
+                       +-------------------------------- D, DB <-- [DSEL] <-----------+--> DOUT
+
+ CLK --> [WAKE FSM, VDDD] --> bias_en, clk_en, int_rst, READY, ord3 (ORDER read asleep), dhold
+ CLK --> [CLKGEN, gated by clk_en] --> P1 P1E P2 P2E (and complements) --> INT1..3, SUM, COMP1..2
+ [BIAS: beta multiplier + start-up, gated by bias_en] --> IB1 (OTA1), IB2 (OTA2), IB3 (OTA3, ord3 only)
 ```
 
 ## Results
