@@ -46,10 +46,6 @@ bclk_low clk_low_src 0 v = v(clk_src) * (1 - u(time - {tstop_low}))
 vrst_src rst_src 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
 ven_off en_off_src 0 0
 vord_high ord_high_src 0 {vddd}
-
-* Time points forced after each CLK edge
-.param tforce0={tstart}
-.include $ROOT/benches/force_edges.inc
 ven_run en_run_src 0 pwl(0 0 {tstart + 50n} 0 {tstart + 51n} {vddd} {tfall} {vddd} {tfall + 1n} 0)
 
 * Copy a: ENABLE low, CLK running
@@ -57,7 +53,9 @@ xbclk_a clk_src 0 0 vddd_a vddd_a clk_a sky130_fd_sc_hd__buf_2
 xben_a en_off_src 0 0 vddd_a vddd_a enable_a sky130_fd_sc_hd__buf_2
 xbrst_a rst_src 0 0 vddd_a vddd_a reset_a sky130_fd_sc_hd__buf_2
 xbord_a en_off_src 0 0 vddd_a vddd_a order_a sky130_fd_sc_hd__buf_2
-xa vdda_a vddd_a 0 vinp vinn vrefp vrefn vcm clk_a enable_a reset_a order_a dout_a ready_a irisum_mod
+xwake_a vddd_a 0 clk_a enable_a reset_a order_a bias_en_a clk_en_a int_rst_a ready_a ord3_a dhold_a
++ clk_d_a enable_d_a reset_d_a order_d_a bias_en_d_a clk_en_d_a int_rst_d_a ready_d_a ord3_d_a dhold_d_a irisum_wake_cosim
+xa vdda_a 0 vinp vinn vrefp vrefn vcm clk_a dout_a bias_en_a clk_en_a int_rst_a ord3_a dhold_a irisum_analog
 xffd_a dout_a clk_a 0 0 vddd_a vddd_a qd_a sky130_fd_sc_hd__dfxtp_1
 cdout_a dout_a 0 20f
 xffr_a ready_a clk_a 0 0 vddd_a vddd_a qr_a sky130_fd_sc_hd__dfxtp_1
@@ -68,7 +66,9 @@ xbclk_b clk_high_src 0 0 vddd_b vddd_b clk_b sky130_fd_sc_hd__buf_2
 xben_b en_run_src 0 0 vddd_b vddd_b enable_b sky130_fd_sc_hd__buf_2
 xbrst_b rst_src 0 0 vddd_b vddd_b reset_b sky130_fd_sc_hd__buf_2
 xbord_b ord_high_src 0 0 vddd_b vddd_b order_b sky130_fd_sc_hd__buf_2
-xb vdda_b vddd_b 0 vinp vinn vrefp vrefn vcm clk_b enable_b reset_b order_b dout_b ready_b irisum_mod
+xwake_b vddd_b 0 clk_b enable_b reset_b order_b bias_en_b clk_en_b int_rst_b ready_b ord3_b dhold_b
++ clk_d_b enable_d_b reset_d_b order_d_b bias_en_d_b clk_en_d_b int_rst_d_b ready_d_b ord3_d_b dhold_d_b irisum_wake_cosim
+xb vdda_b 0 vinp vinn vrefp vrefn vcm clk_b dout_b bias_en_b clk_en_b int_rst_b ord3_b dhold_b irisum_analog
 xffd_b dout_b clk_b 0 0 vddd_b vddd_b qd_b sky130_fd_sc_hd__dfxtp_1
 cdout_b dout_b 0 20f
 xffr_b ready_b clk_b 0 0 vddd_b vddd_b qr_b sky130_fd_sc_hd__dfxtp_1
@@ -79,20 +79,30 @@ xbclk_c clk_low_src 0 0 vddd_c vddd_c clk_c sky130_fd_sc_hd__buf_2
 xben_c en_run_src 0 0 vddd_c vddd_c enable_c sky130_fd_sc_hd__buf_2
 xbrst_c rst_src 0 0 vddd_c vddd_c reset_c sky130_fd_sc_hd__buf_2
 xbord_c en_off_src 0 0 vddd_c vddd_c order_c sky130_fd_sc_hd__buf_2
-xc vdda_c vddd_c 0 vinp vinn vrefp vrefn vcm clk_c enable_c reset_c order_c dout_c ready_c irisum_mod
+xwake_c vddd_c 0 clk_c enable_c reset_c order_c bias_en_c clk_en_c int_rst_c ready_c ord3_c dhold_c
++ clk_d_c enable_d_c reset_d_c order_d_c bias_en_d_c clk_en_d_c int_rst_d_c ready_d_c ord3_d_c dhold_d_c irisum_wake_cosim
+xc vdda_c 0 vinp vinn vrefp vrefn vcm clk_c dout_c bias_en_c clk_en_c int_rst_c ord3_c dhold_c irisum_analog
 xffd_c dout_c clk_c 0 0 vddd_c vddd_c qd_c sky130_fd_sc_hd__dfxtp_1
 cdout_c dout_c 0 20f
 xffr_c ready_c clk_c 0 0 vddd_c vddd_c qr_c sky130_fd_sc_hd__dfxtp_1
 cready_c ready_c 0 20f
 
-.include $ROOT/spice/irisum_mod.spice
+* The top's two parts are wired in each copy as irisum_mod wires them, with
+* the wake-up logic of the three copies in one Icarus instance
+alogic [clk_d_a enable_d_a reset_d_a order_d_a clk_d_b enable_d_b reset_d_b order_d_b clk_d_c enable_d_c reset_d_c order_d_c]
++ [bias_en_d_a clk_en_d_a int_rst_d_a ready_d_a ord3_d_a dhold_d_a bias_en_d_b clk_en_d_b int_rst_d_b ready_d_b ord3_d_b dhold_d_b bias_en_d_c clk_en_d_c int_rst_d_c ready_d_c ord3_d_c dhold_d_c]
++ irisum_wake_logic
+.model irisum_wake_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/wake/irisum_wake_cosim3.vvp"]
+.include $ROOT/benches/wake_cosim.inc
+.include $ROOT/spice/irisum_analog.spice
 
 * Gear, because trapezoidal ringing after a comparator decision flips the
 * latch in simulation. Tolerances, KLU and device bypass as in the dc deck.
-.option method=gear reltol=1e-3 trtol=1 klu bypass=1
+.option method=gear reltol=1e-3 trtol=7 klu bypass=1
 
 .control
 set num_threads=1
+set xtrtol=7
 save v(vdda_a) i(vdda_a) i(vdda_b) i(vdda_c) i(vddd_a) i(vddd_b) i(vddd_c) v(vcm) v(ready_b) v(ready_c)
 save v(xa.x1p) v(xa.x1n) v(xa.x2p) v(xa.x2n) v(xb.x1p) v(xb.x1n) v(xb.x2p) v(xb.x2n)
 save v(xc.x1p) v(xc.x1n) v(xc.x2p) v(xc.x2n)

@@ -56,6 +56,7 @@ xffr_b ready_b clk_b 0 0 vddd_b vddd_b qr_b sky130_fd_sc_hd__dfxtp_1
 cready_b ready_b 0 20f
 
 .include $ROOT/spice/irisum_mod.spice
+.include $ROOT/spice/irisum_analog.spice
 
 * ORDER low, the second-order loop, in both copies
 vord_src ord_src 0 0
@@ -74,9 +75,9 @@ xbord_b ord_src 0 0 vddd_b vddd_b order_b sky130_fd_sc_hd__buf_2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdda_a) v(vcm) v(clk_a) v(enable_a) v(ready_a) v(xa.int_rst) v(xa.xbias.vp) v(xa.x1p) v(xa.x1n)
-save v(vdda_b) v(clk_b) v(reset_b) v(ready_b) v(xb.int_rst) v(xb.xbias.vp) v(xb.x1p) v(xb.x1n)
+save v(vdda_a) v(vcm) v(clk_a) v(enable_a) v(ready_a) v(xa.int_rst) v(xa.xanalog.xbias.vp) v(xa.xanalog.x1p) v(xa.xanalog.x1n)
+save v(vdda_b) v(clk_b) v(reset_b) v(ready_b) v(xb.int_rst) v(xb.xanalog.xbias.vp) v(xb.xanalog.x1p) v(xb.xanalog.x1n)
 tran 20n $&tstop
-wrdata wake.txt v(vdda_a) v(vcm) v(clk_a) v(enable_a) v(ready_a) v(xa.int_rst) v(xa.xbias.vp) v(xa.x1p) v(xa.x1n) v(vdda_b) v(clk_b) v(reset_b) v(ready_b) v(xb.int_rst) v(xb.xbias.vp) v(xb.x1p) v(xb.x1n)
+wrdata wake.txt v(vdda_a) v(vcm) v(clk_a) v(enable_a) v(ready_a) v(xa.int_rst) v(xa.xanalog.xbias.vp) v(xa.xanalog.x1p) v(xa.xanalog.x1n) v(vdda_b) v(clk_b) v(reset_b) v(ready_b) v(xb.int_rst) v(xb.xanalog.xbias.vp) v(xb.xanalog.x1p) v(xb.xanalog.x1n)
 .endc
 .end

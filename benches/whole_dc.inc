@@ -29,13 +29,16 @@ xbrst rst_src 0 0 vddd vddd reset sky130_fd_sc_hd__buf_2
 vord_src ord_src 0 {order*vddd}
 xbord ord_src 0 0 vddd vddd order sky130_fd_sc_hd__buf_2
 
-* Time points forced after each CLK edge
-.param tforce0={tstart}
-.include $ROOT/benches/force_edges.inc
 
-* Modulator, ORDER from the deck's order parameter
-xdut vdda vddd 0 vinp vinn vrefp vrefn vcm clk enable reset order dout ready irisum_mod
-.include $ROOT/spice/irisum_mod.spice
+* Modulator, ORDER from the deck's order parameter. The top's two parts are
+* wired as irisum_mod wires them, with the wake-up logic in Icarus.
+xwake vddd 0 clk enable reset order bias_en clk_en int_rst ready ord3 dhold
++ clk_d enable_d reset_d order_d bias_en_d clk_en_d int_rst_d ready_d ord3_d dhold_d irisum_wake_cosim
+alogic [clk_d enable_d reset_d order_d] [bias_en_d clk_en_d int_rst_d ready_d ord3_d dhold_d] irisum_wake_logic
+.model irisum_wake_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/wake/irisum_wake_cosim.vvp"]
+.include $ROOT/benches/wake_cosim.inc
+xdut vdda 0 vinp vinn vrefp vrefn vcm clk dout bias_en clk_en int_rst ord3 dhold irisum_analog
+.include $ROOT/spice/irisum_analog.spice
 
 * Receiver loads, a flip-flop D pin and 20 fF each
 xffd dout clk 0 0 vddd vddd qd sky130_fd_sc_hd__dfxtp_1
@@ -48,12 +51,11 @@ vfs fs 0 {vrefp - vrefn}
 vdiff_probe vdiff 0 {vdiff}
 
 * Gear, because trapezoidal ringing after a comparator decision flipped the
-* latch in simulation. reltol is loosened to 1e-3 for CPU time, because the
-* bitstream depends only on the state settled at the end of each phase, but
-* trtol stays at 1: with a looser truncation error the comparators' set-reset
-* latches glitched and the kit flip-flops of the wake-up logic missed clock
-* edges. KLU and device bypass cut the run's time by about 40%, most of it in
-* the blocks that sit still between CLK edges. The setting gives the reltol
-* 1e-4 deck's count of ones within 1 and READY at edge 8 (doc/failures.md,
-* Whole-circuit run with the third-order blocks).
-.option method=gear reltol=1e-3 trtol=1 klu bypass=1
+* latch in simulation. reltol 1e-3, because the bitstream depends only on the
+* state settled at the end of each phase, and trtol 7 (xtrtol in the control
+* section), KLU and device bypass for CPU time. With the wake-up logic in
+* Icarus no kit flip-flop is left in the solver to race, and the comparators
+* lock their decisions, so the looser truncation error is safe. The setting
+* is kept because it gives the count of ones of the reltol 1e-4 deck without
+* KLU and bypass within 1, and READY at edge 8 (doc/failures.md).
+.option method=gear reltol=1e-3 trtol=7 klu bypass=1

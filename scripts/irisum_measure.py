@@ -263,11 +263,20 @@ def bit_differences(bits, reference):
 COUNT_TOLERANCE = 1
 
 
+def dout_delays(waves, edges):
+    """Slowest and fastest DOUT transition from its CLK rise, after the first counted edge."""
+    threshold = column(waves, "v(vdda)")[-1] / 2
+    return clk_to_dout(column(waves, "time"), column(waves, "v(clk)"), column(waves, "v(dout)"),
+                       threshold, start=edges[0])
+
+
 def compare_dc(waves, reference_waves, cycles=256):
-    """Counts of ones and the bits that differ, with the READY edge of each run."""
-    bits, _ = dc_bitstream(waves, cycles)
-    reference, _ = dc_bitstream(reference_waves, cycles)
+    """Counts of ones and the bits that differ, with the READY edge and DOUT timing of each run."""
+    bits, edges = dc_bitstream(waves, cycles)
+    reference, reference_edges = dc_bitstream(reference_waves, cycles)
     differences = bit_differences(bits, reference)
+    slowest, fastest = dout_delays(waves, edges)
+    reference_slowest, reference_fastest = dout_delays(reference_waves, reference_edges)
     return {
         "ready_edge": wakeup_edge(waves)["ready_edge"],
         "reference_ready_edge": wakeup_edge(reference_waves)["ready_edge"],
@@ -276,6 +285,10 @@ def compare_dc(waves, reference_waves, cycles=256):
         "delta_counts": abs(int(bits.sum()) - int(reference.sum())),
         "differing_bits": len(differences),
         "first_difference": int(differences[0]) if len(differences) else -1,
+        "clk_dout_max_ns": slowest * 1e9,
+        "clk_dout_min_ns": fastest * 1e9,
+        "reference_clk_dout_max_ns": reference_slowest * 1e9,
+        "reference_clk_dout_min_ns": reference_fastest * 1e9,
     }
 
 
@@ -316,9 +329,9 @@ def wake_case(waves, suffix, start_name, rising_start, bias_tolerance=0.5e-3, cm
     if len(reset_release) == 0:
         raise MeasureError(f"int_rst of case {suffix} never falls")
     # the mirror gate of the bias block, in weak inversion 0.5 mV is about 1.4% of current
-    bias = column(waves, f"v(x{suffix}.xbias.vp)")
+    bias = column(waves, f"v(x{suffix}.xanalog.xbias.vp)")
     bias_time = start + settle_time(time, bias, bias[-1], bias_tolerance, start)
-    common = 0.5 * (column(waves, f"v(x{suffix}.x1p)") + column(waves, f"v(x{suffix}.x1n)"))
+    common = 0.5 * (column(waves, f"v(x{suffix}.xanalog.x1p)") + column(waves, f"v(x{suffix}.xanalog.x1n)"))
     common = common - column(waves, "v(vcm)")
     sample_times, samples = phase_end_samples(time, column(waves, f"v(clk_{suffix})"), common, threshold)
     sample_times, samples = sample_times[sample_times > start], samples[sample_times > start]
@@ -415,6 +428,12 @@ def main(argv=None):
         if figures["ready_edge"] != READY_EDGE or figures["reference_ready_edge"] != READY_EDGE:
             print("irisum_measure: READY off its edge in one of the runs", file=sys.stderr)
             return 2
+        for prefix in ("", "reference_"):
+            try:
+                check_dout_window(figures[f"{prefix}clk_dout_max_ns"] * 1e-9, figures[f"{prefix}clk_dout_min_ns"] * 1e-9)
+            except MeasureError as error:
+                print(f"irisum_measure: {'reference' if prefix else 'fast'} run: {error}", file=sys.stderr)
+                return 2
     return 0
 
 

@@ -31,10 +31,26 @@ xpcc da CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xpcd db CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpct tail CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* isolate the latch nodes from the set-reset gates, whose input capacitance
-* depends on the held state
-xisn outn VSS VSS VDDA VDDA setb sky130_fd_sc_hd__buf_1
-xisp outp VSS VSS VDDA VDDA resetb sky130_fd_sc_hd__buf_1
+* Pass a decision to the set-reset latch only while CLK is high. CLK falls
+* before the delayed precharge lifts the low output, so the requests are
+* both inactive through the precharge. The gates also isolate the latch
+* nodes from the set-reset gates, whose input capacitance depends on the
+* held state.
+xisn outn CLK VSS VSS VDDA VDDA setg sky130_fd_sc_hd__or2b_1
+xisp outp CLK VSS VSS VDDA VDDA resetg sky130_fd_sc_hd__or2b_1
+
+* Lock the first complete decision until CLK falls. A request counts once it
+* is low with the other high, so the common dip of both outputs early in a
+* slow decision locks nothing, and a held set blocks any later reset (and the
+* reset the set). A regenerated StrongARM sits for most of phase 1 with the
+* phase edges around it, and a long solver step there has flipped it: the
+* lock keeps such a flip from reaching Q.
+xsreq setg resetg VSS VSS VDDA VDDA setreq sky130_fd_sc_hd__and2b_1
+xrreq resetg setg VSS VSS VDDA VDDA resetreq sky130_fd_sc_hd__and2b_1
+xshold setreq sethold CLK VSS VSS VDDA VDDA sethold sky130_fd_sc_hd__o21a_1
+xrhold resetreq resethold CLK VSS VSS VDDA VDDA resethold sky130_fd_sc_hd__o21a_1
+xsblk setg resethold VSS VSS VDDA VDDA setb sky130_fd_sc_hd__or2_1
+xrblk resetg sethold VSS VSS VDDA VDDA resetb sky130_fd_sc_hd__or2_1
 
 * NAND set-reset latch, EN low forces qbi high and so Q low
 xsrq setb qbi VDDA VSS VSS VDDA VDDA qi sky130_fd_sc_hd__nand3_1

@@ -290,7 +290,7 @@ def test_equal_bitstreams_compare_equal(tmp_path, capsys):
     bits = [1, 1, 0, 1, 0, 0, 1, 0] * 32
     fast, reference = tmp_path / "fast.txt", tmp_path / "reference.txt"
     write_wrdata(fast, waves_for(bits, delay=40e-9))
-    write_wrdata(reference, waves_for(bits, delay=150e-9))
+    write_wrdata(reference, waves_for(bits, delay=120e-9))
     print("comparing two equal 256-bit streams")
     assert measure.main(["compare", str(fast), str(reference)]) == 0
     out = capsys.readouterr().out
@@ -337,6 +337,21 @@ def test_compare_fails_on_ready_off_its_edge(tmp_path, capsys):
     write_wrdata(reference, waves_for(bits))
     assert measure.main(["compare", str(late), str(reference)]) == 2
     assert "READY off its edge" in capsys.readouterr().err
+
+
+def test_compare_fails_on_dout_outside_its_window_in_both_orders(tmp_path, capsys):
+    bits = [1, 0, 0, 1] * 64
+    late, reference = tmp_path / "late.txt", tmp_path / "reference.txt"
+    write_wrdata(late, waves_for(bits, delay=400e-9))
+    write_wrdata(reference, waves_for(bits, delay=40e-9))
+    print("DOUT 400 ns after CLK in one run, 40 ns in the other")
+    assert measure.main(["compare", str(late), str(reference)]) == 2
+    assert "fast run" in capsys.readouterr().err
+    assert measure.main(["compare", str(reference), str(late)]) == 2
+    assert "reference run" in capsys.readouterr().err
+    result = measure.compare_dc(measure.read_wrdata(late), measure.read_wrdata(reference))
+    assert result["clk_dout_max_ns"] == pytest.approx(400, abs=5)
+    assert result["reference_clk_dout_max_ns"] == pytest.approx(40, abs=5)
 
 
 def test_compare_counts_from_ready():

@@ -70,7 +70,7 @@ def test_unknown_kit_cell_fails():
 def test_includes_are_put_in_place():
     text = model.expand_includes(".param order=0\n.include $ROOT/benches/whole_dc.inc\n")
     assert ".include $ROOT" not in text and "$ROOT" not in text
-    assert ".subckt irisum_mod " in text
+    assert ".subckt irisum_wake_cosim " in text and ".subckt irisum_analog " in text
     with pytest.raises(model.ModelError, match="included file not found"):
         model.expand_includes(".include $ROOT/benches/absent.inc\n")
 

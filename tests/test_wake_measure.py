@@ -22,13 +22,13 @@ def case(time, suffix, start, reset_release, ready, bias_tau=1e-6, cm_bump_at=No
         f"v(clk_{suffix})": clock(time),
         f"v(ready_{suffix})": step(time, ready),
         f"v(x{suffix}.int_rst)": step(time, reset_release, rising=False),
-        f"v(x{suffix}.xbias.vp)": np.where(time > start, 0.6 * (1 - np.exp(-(time - start) / bias_tau)), 0.0),
+        f"v(x{suffix}.xanalog.xbias.vp)": np.where(time > start, 0.6 * (1 - np.exp(-(time - start) / bias_tau)), 0.0),
     }
     common = np.zeros_like(time)
     if cm_bump_at is not None:
         common[(time > cm_bump_at) & (time < cm_bump_at + 3 * PERIOD)] = 0.05
-    waves[f"v(x{suffix}.x1p)"] = 0.9 + common + 0.1
-    waves[f"v(x{suffix}.x1n)"] = 0.9 + common - 0.1
+    waves[f"v(x{suffix}.xanalog.x1p)"] = 0.9 + common + 0.1
+    waves[f"v(x{suffix}.xanalog.x1n)"] = 0.9 + common - 0.1
     return waves
 
 
@@ -103,7 +103,7 @@ def test_common_mode_off_after_ready_counts():
 
 def test_common_mode_off_at_end_fails():
     waves = wake_waves()
-    waves["v(xa.x1p)"] = waves["v(xa.x1p)"] + 0.05 * (waves["time"] > 30e-6)
+    waves["v(xa.xanalog.x1p)"] = waves["v(xa.xanalog.x1p)"] + 0.05 * (waves["time"] > 30e-6)
     with pytest.raises(measure.MeasureError, match="common mode"):
         measure.measure_wake(waves)
 
