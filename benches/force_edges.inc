@@ -1,12 +1,14 @@
 * Irisum time points forced after each CLK edge
 
-* The wake bench, which keeps the wake-up logic's kit cells in the solver,
-* sets tforce0 to its first CLK edge and tclk to its period. A corner every
-* 0.1 ns through the kit flip-flops' switching after each rising edge keeps
-* any solver step from spanning a flop's transition, which let one flop's new
-* output reach another's D on the same edge. The falling edge clocks only the
-* clock generator's flop and gets coarser corners. Corners 20, 5 and 1 ns
-* ahead of each edge step the time step down from the 100 ns it reaches
+* The whole-circuit decks set tforce0 to their first CLK edge and tclk to
+* its period. A corner every 0.1 ns through the 2 ns after each rising edge
+* keeps any solver step from spanning a kit flip-flop's transition in the
+* wake bench, which let one flop's new output reach another's D on the same
+* edge. In the decks that run the logic in Icarus it keeps the steps after
+* the edge shorter than d_cosim's margin of a third of its 1 ns delay, so a
+* rejected step never asks Icarus to go back in time. The falling edge clocks
+* only the clock generator's flop and gets coarser corners. Corners 20, 5 and
+* 1 ns ahead of each edge step the time step down from the 100 ns it reaches
 * between edges: the jump from 89 ns to 0.2 ns at an edge flipped comparator
 * 1's idle set-reset latch in simulation.
 vforce force 0 pwl(0 0 {tforce0} 0 {tforce0 + 0.2n} 0 {tforce0 + 0.3n} 0 {tforce0 + 0.4n} 0

@@ -46,6 +46,10 @@ bclk_low clk_low_src 0 v = v(clk_src) * (1 - u(time - {tstop_low}))
 vrst_src rst_src 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
 ven_off en_off_src 0 0
 vord_high ord_high_src 0 {vddd}
+
+* Time points forced after each CLK edge
+.param tforce0={tstart}
+.include $ROOT/benches/force_edges.inc
 ven_run en_run_src 0 pwl(0 0 {tstart + 50n} 0 {tstart + 51n} {vddd} {tfall} {vddd} {tfall + 1n} 0)
 
 * Copy a: ENABLE low, CLK running

@@ -30,6 +30,10 @@ vord_src ord_src 0 {order*vddd}
 xbord ord_src 0 0 vddd vddd order sky130_fd_sc_hd__buf_2
 
 
+* Time points forced after each CLK edge
+.param tforce0={tstart}
+.include $ROOT/benches/force_edges.inc
+
 * Modulator, ORDER from the deck's order parameter. The top's two parts are
 * wired as irisum_mod wires them, with the wake-up logic in Icarus.
 xwake vddd 0 clk enable reset order bias_en clk_en int_rst ready ord3 dhold
@@ -54,8 +58,9 @@ vdiff_probe vdiff 0 {vdiff}
 * latch in simulation. reltol 1e-3, because the bitstream depends only on the
 * state settled at the end of each phase, and trtol 7 (xtrtol in the control
 * section), KLU and device bypass for CPU time. With the wake-up logic in
-* Icarus no kit flip-flop is left in the solver to race, and the comparators
-* lock their decisions, so the looser truncation error is safe. The setting
-* is kept because it gives the count of ones of the reltol 1e-4 deck without
-* KLU and bypass within 1, and READY at edge 8 (doc/failures.md).
+* Icarus no kit flip-flop is left in the solver to race, the comparators lock
+* their decisions, and the forced time points keep the steps short where the
+* logic and the latches switch, so the looser truncation error is safe. The
+* setting is kept because it gives the count of ones of the reltol 1e-4 deck
+* without KLU and bypass within 1, and READY at edge 8 (doc/failures.md).
 .option method=gear reltol=1e-3 trtol=7 klu bypass=1
