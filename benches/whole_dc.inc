@@ -42,6 +42,11 @@ alogic [clk_d enable_d reset_d order_d] [bias_en_d clk_en_d int_rst_d ready_d or
 .model irisum_wake_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/wake/irisum_wake_cosim.vvp"]
 .include $ROOT/benches/wake_cosim.inc
 xdut vdda 0 vinp vinn vrefp vrefn vcm clk dout bias_en clk_en int_rst ord3 dhold irisum_analog
+
+* Time points forced through each comparator decision
+xforce1 xdut.cmp1 irisum_force_decision
+xforce2 xdut.cmp2 irisum_force_decision
+.include $ROOT/benches/force_decisions.inc
 .include $ROOT/spice/irisum_analog.spice
 
 * Receiver loads, a flip-flop D pin and 20 fF each

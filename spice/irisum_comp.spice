@@ -56,6 +56,15 @@ xrblk resetg sethold VSS VSS VDDA VDDA resetb sky130_fd_sc_hd__or2_1
 xsrq setb qbi VDDA VSS VSS VDDA VDDA qi sky130_fd_sc_hd__nand3_1
 xsrqb resetb qi EN VSS VSS VDDA VDDA qbi sky130_fd_sc_hd__nand3_1
 
+* About 100 fF on each latch node. The kit gates' own few femtofarads hold
+* less charge than the solver's charge tolerance, so a latch that one long
+* step flipped at a phase edge, with both requests inactive, passed the
+* truncation check at trtol 7. With this load a flip is a charge error that
+* the check rejects, and a kick from the phase lines must be ten times larger
+* to disturb the latch. It slows Q by about 1 ns.
+xcqi qi VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcqbi qbi VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
 * output buffers for the DAC switch gates and DOUT
 xbq qi VSS VSS VDDA VDDA Q sky130_fd_sc_hd__buf_4
 xbqb qbi VSS VSS VDDA VDDA QB sky130_fd_sc_hd__buf_4
