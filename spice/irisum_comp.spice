@@ -61,7 +61,7 @@ xsrqb resetb qi EN VSS VSS VDDA VDDA qbi sky130_fd_sc_hd__nand3_1
 * step flipped at a phase edge, with both requests inactive, passed the
 * truncation check at trtol 7. With this load a flip is a charge error that
 * the check rejects, and a kick from the phase lines must be ten times larger
-* to disturb the latch. It slows Q by about 1 ns.
+* to disturb the latch. It slows Q by about 4.5 ns and adds 0.09 uA at ss_cold.
 xcqi qi VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcqbi qbi VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
