@@ -1,13 +1,16 @@
 Design review findings
 ======================
 
-The plan (Irisum architecture) was reviewed before design work by reviewers
-who had only the specification, the plan and the locked rows. Each finding below was worked as
-a concrete failing case, the plan was corrected, and the fix is covered by the
-test or run named in the last column. A second reading of the plan added the
-cases C1 and C2, and a review of the first landing added R12 to R18. A
-review of the model, logic and drawn-core landing and of the third-order
-plan added R19 to R27. The rows name the file or bench that covers each fix.
+Irisum architecture was reviewed before design work by reviewers who had
+only the specification, Irisum architecture and the locked rows. Each
+finding below was worked as a concrete failing case, Irisum architecture was
+corrected, and the fix is covered by the test or run named in the last
+column. A second reading of Irisum architecture added the cases C1 and C2,
+and a review of the first landing added R12 to R18. A review of the model,
+logic and drawn-core landing and of the third-order loop as Irisum
+architecture first set it added R19 to R27, and a fourth review, of the
+third-order landing, added R28 to R30. The rows name the file or bench that
+covers each fix.
 
 .. list-table::
    :header-rows: 1
@@ -164,9 +167,9 @@ plan added R19 to R27. The rows name the file or bench that covers each fix.
        the drawn core, the faults and the model's transistor runs would
        take about 313 core-minutes.
      - high
-     - The CPU budget of the plan, a profile of the dc run and faster
-       settings kept only where the 256-bit stream equals a reltol 1e-4
-       run's. See doc/failures.md (Whole-circuit run too slow).
+     - The CPU budget of Irisum architecture (section CPU budget of CI), a
+       profile of the dc run and faster settings kept only where the 256-bit
+       stream equals a reltol 1e-4 run's. See doc/failures.md (Whole-circuit run too slow).
      - The README's table of measured times and ``make bitstream-check``.
    * - R15
      - The transistors count the 256 decisions after READY, one cycle after
@@ -264,11 +267,12 @@ plan added R19 to R27. The rows name the file or bench that covers each fix.
      - Row model_agreement at every corner, from the dc bench. The RTL
        testbench checks DHOLD at every edge in both orders and the model's
        256 bits against the ideal loop with the held decision, bit for bit.
-       The dsel bench counts comparator clock pulses while DHOLD is high.
+       The dsel bench counts comparator clock pulses while DHOLD is high
+       (row dsel_pulses_and_decisions at ss_cold and ff_hot).
    * - R23
-     - No row of the third-order plan could fail with the third integrator
-       dead: the count at +0.7 FS does not move and the SNDR with noise stays
-       above 74 dB.
+     - No row of the third-order loop as first written could fail with the
+       third integrator dead: the count at +0.7 FS does not move and the
+       SNDR with noise stays above 74 dB.
      - high
      - A noise-free model row with c1, c2 and f1 to f3 from block decks of
        irisum_int2, irisum_int3 and irisum_sum at the corner, and the
@@ -282,9 +286,10 @@ plan added R19 to R27. The rows name the file or bench that covers each fix.
      - high
      - The dc bench is the command that runs the transistor deck and the
        model, so model_agreement reads dc.delta_counts and model_dc is gone.
-       The whole-circuit decks run with KLU and device bypass, which passed
-       the plan's acceptance rule (doc/failures.md, Whole-circuit run with
-       the third-order blocks).
+       The whole-circuit decks run with KLU and device bypass
+       (doc/failures.md, Whole-circuit run with the third-order blocks).
+       No result of the acceptance rule was recorded for that setting
+       (R29), and R30 changed the decks again.
      - CI wall time; the README's table of run times; ``make
        bitstream-check``.
    * - R25
@@ -316,3 +321,66 @@ plan added R19 to R27. The rows name the file or bench that covers each fix.
      - The edge check in every whole-circuit run (``scripts/irisum_measure.py``
        and its tests). ``make ready-edges`` runs the dc deck's first 14
        cycles at 21 inputs and three corners (doc/failures.md).
+   * - R28
+     - With x3's pair reversed in the top (x3p and x3n swapped at the adder,
+       or x2p and x2n at INT3), x3 runs into its clip and the loop converts
+       as a second-order loop with a fixed offset, so the count rows pass.
+       On the ideal loop clipped near 0.8 FS, x3's peak at +0.7 FS is 1.22
+       times the working loop's, inside order3_x3_peak's 0.7 to 1.3. On the
+       circuit OTA2 saturates near its rails instead. A transistor run at tt
+       and +0.7 FS with x3's pair swapped at the adder gave 218 ones (0.31%
+       FS, one count from the model, so order3_dc and order3_agreement pass)
+       and an x3 peak of 1.78 V against the model's 0.57 FS, a ratio of 3.1,
+       so order3_x3_peak fails.
+     - none (covered)
+     - None needed, and no row is added.
+     - Row order3_x3_peak at every corner (order3 bench). The swapped
+       transistor run at tt and +0.7 FS above.
+   * - R29
+     - The whole-circuit decks ran at reltol 1e-3 and trtol 1 with KLU and
+       bypass, while the failure note gave reltol 2e-3 and trtol 3 and said
+       that the setting had passed the acceptance rule, whose results were
+       recorded nowhere. ``make bitstream-check`` ran the second-order deck
+       only, so the setting was never checked with ORDER high, where the
+       adder's common node floats from P2E to comparator 2's decision under
+       device bypass.
+     - medium
+     - The failure note gives the settings that the decks ran at. The
+       acceptance rule is run in both orders with ``make bitstream-check``:
+       the count of ones within 1 of a reltol 1e-4 deck without KLU and
+       bypass, and READY at edge 8, at tt and ss_cold, +0.8 and -0.5 FS with
+       ORDER low and +0.7 FS with ORDER high.
+     - ``make bitstream-check`` in both orders, its results in
+       doc/failures.md.
+   * - R30
+     - The clean-clone CI run of the third-order landing used about 635
+       core-minutes and took 136 minutes on 8 cores, against the
+       specification's aim of 30 minutes and CI's cut at 120. Each dc run
+       took 61 to 68 minutes of one core and each order3 run 65 to 73, and
+       the order3 runs started 33 minutes in. On 2 cores CI could not finish.
+       A profile of the dc deck's first 30 cycles at ss_cold took 77,926
+       Newton iterations, and 45,668 (41% fewer) with the wake-up logic out
+       of the solver and trtol 7. The truncation tolerance is the lever, and
+       only the logic's flip-flop races (R27) and the comparators' set-reset
+       latches held it at 1.
+     - high
+     - The long decks (dc and order3 through ``benches/whole_dc.inc``, and
+       sleep) run the wake-up logic as ngspice's d_cosim in Icarus: the
+       gate-level netlist from ``make netlist`` with the kit's functional
+       cell models at 0.3 ns a gate, wrapped by ``benches/wake_cosim.v`` and
+       compiled by ``make cosim``. Kit buf_1 receivers, bridges at half of
+       VDDD and the kit buf_2 output buffers connect it
+       (``benches/wake_cosim.inc``), so no ideal source drives an analog
+       block. The decks run at reltol 1e-3 and trtol 7 with KLU and bypass,
+       and keep the forced time points after each CLK edge. They set
+       ``xtrtol=7``, because ngspice cuts trtol to 1 in a deck with XSPICE
+       devices otherwise. Each comparator passes its StrongARM decision to
+       the set-reset latch only while its clock is high and locks the first
+       complete decision until the clock falls
+       (``spice/irisum_comp.spice``), because one long solver step about
+       10 ns before the end of phase 1 flipped a regenerated StrongARM and
+       DOUT glitched. The wake bench keeps the kit cells at transistor level
+       at every corner. ``.ci/run`` prints its total CPU time.
+     - ``.ci/run``'s printed CPU total and wall time on a clean clone. The
+       README's table of run times. The acceptance rule in both orders
+       (R29).

@@ -128,42 +128,85 @@ transistors) are in doc/crossings.md, where no row is missed.
 
 ## The model
 
-`model/irisum_mod.sv` steps the loop once a clock period, as the equations
-of the plan's section Model read:
+`model/irisum_mod.sv` steps the loop once a clock period. With ORDER low it
+steps the equations of Irisum architecture, section Model:
 
     x1[n+1] = x1[n] (1 - l1) + a1 (1 - e1) (u[n] + vos1 + q1[n] - v[n])
     x2[n+1] = x2[n] (1 - l2) + c2 x1[n] - b2 v[n] + q2[n]
     v[n]    = sign(x2[n] + vosc)
 
-It runs in Icarus behind the same wake-up sequence as the circuit: the
-phases start with clk_en, the integrators are held while int_rst is high, and
-the receiver counts from the first CLK edge after READY, which is the second
-decision after the release. `model/irisum_model.py` is the command of the
-benches model_sndr and model_dc. At each corner it simulates the block decks
-below through the header and netlist that signoff hands it (the first
-integrator and OTA1 from their extraction), writes the parameters to the
-run's folder, prints each with the deck it came from in the run log, and
-runs the model.
+While DHOLD is high, v is held at -1, as comparator 1's clock is held off in
+the circuit, so the first integration after the release takes v = -1 in
+every run.
 
-| Parameter | Deck | How |
-|---|---|---|
-| a1, e1 | model/decks/int1_gain.sp | the charge-transfer step on a shortened wake-up, settled gain and the normal step against a held phase 2 |
-| c2, b2 | model/decks/int2_gain.sp | one step of the second integrator from x1 = +0.1 and -0.1 V with D = 1 (e2 is inside c2) |
-| vos1 | benches/offset.sp | one nominal run, drift per cycle at zero input |
-| l1 | benches/ota1_loop.sp | loop gain at DC over the feedback factor 0.61, then the leak of the CDS phase-table model (model/cds_charge.py) at that OTA gain |
-| l2 | benches/ota2_loop.sp | (Cs2 + Cd2) / (Ci2 A2) |
-| vosc | model/decks/int1_gain.sp | only the sign, from the comparator's decision in phase 2 with the second integrator held at VCM |
-| q1 | model/decks/int1_noise.sp | .noise of the phase-1 sampling network (S's charge, both sides) and of OTA1 in its integrating-phase network; OTA1's noise at G is sampled in both phases, and the CDS phase-table model gives the lasting step each sample leaves in x1 (1.74 times the sample) |
-| q2 | model/decks/int2_noise.sp | .noise of Cs2's sampling network and of OTA2 in its integrating-phase network, at x2 |
+With ORDER high (ORD3 from the wake-up logic) the model steps the
+third-order loop with input feed-forward of Irisum architecture, section
+Third-order loop, with each state clipped at its OTA's output range:
+
+    y[n]    = u[n-1] + f1 x1[n] + f2 x2[n] + f3 x3[n]
+    v[n]    = sign(y[n] + vosc2)
+    x3[n+1] = clip(x3[n] (1 - l3) + c2 x2[n] + q3[n], x3max)
+    x2[n+1] = clip(x2[n] (1 - l2) + c1 x1[n] + q2[n], x2max)
+    x1[n+1] = clip(x1[n] (1 - l1) + a1 (1 - e1) (u[n] + vos1 + q1[n] - v[n]), x1max)
+
+clip(x, m) limits x to -m and +m. The decision at each rising CLK edge
+reads the states that the phase 2 before it left and the input that this
+phase 2 integrated, u[n-1], because the adder samples the input with the
+states. The second integrator has no DAC term, DHOLD has no effect, and
+vosc2 is zero, so a sum of exactly zero decides +1. The nominal weights are
+f1 = 3.20, f2 = 2.30 and f3 = 0.704, with c1 = c2 = 0.5.
+
+The model runs in Icarus behind the same wake-up sequence as the circuit:
+the phases start with clk_en, the integrators are held while int_rst is
+high, and the receiver counts from the first CLK edge after READY, which is
+the second decision after the release. `model/irisum_model.py` is the
+command of the benches model_sndr, model_order3, dc and order3. At each
+corner it simulates the block decks below through the header and netlist
+that signoff hands it (the first integrator and OTA1 from their
+extraction), writes the parameters to the run's folder, prints each with the
+deck it came from in the run log, and runs the model.
+
+| Parameter | Loop | Deck | How |
+|---|---|---|---|
+| a1, e1 | both | model/decks/int1_gain.sp | the charge-transfer step on a shortened wake-up, settled gain and the normal step against a held phase 2 |
+| vos1 | both | benches/offset.sp | one nominal run, drift per cycle at zero input |
+| l1 | both | benches/ota1_loop.sp | OTA1's gain, read where the loop is capacitive, into the leak of the CDS phase-table model (model/cds_charge.py) with G's and S's capacitance from the extracted core |
+| l2 | both | benches/ota2_loop.sp | (1/beta2 - 1) / A2, from OTA2's gain and feedback factor |
+| c2, b2 | second order | model/decks/int2_gain.sp | one step of the second integrator from x1 = +0.1 and -0.1 V with D = 1 (e2 is inside c2) |
+| vosc | second order | model/decks/int1_gain.sp | only the sign, from the comparator's decision in phase 2 with the second integrator held at VCM |
+| c1 | third order | model/decks/int2_gain.sp with ord3 = 1 | the same step of the second integrator with its DAC parked, x2 over x1 (the run log gives the parked DAC's step) |
+| c2 | third order | benches/int3.sp | one step of x3 over x2 |
+| f1, f2, f3 | third order | benches/sum.sp | each state's weight in the adder over the input's |
+| l3 | third order | benches/ota2_loop.sp | OTA2's gain with INT3's feedback factor Ci3 / (Ci3 + Cs3 + CG), CG taken from OTA2's measured feedback factor |
+| x1max | third order | model/decks/ota_swing.sp | OTA1's differential output at which its input error has risen 1 mV above its value at small outputs, on a 20 mV/us ramp, over full scale |
+| x2max, x3max | third order | model/decks/ota_swing.sp | the same for OTA2, which INT2 and INT3 each have |
+| q1 | both | model/decks/int1_noise.sp | .noise of the phase-1 sampling network (S's charge, both sides) and of OTA1 in its integrating-phase network; OTA1's noise at G is sampled in both phases, and the CDS phase-table model gives the lasting step each sample leaves in x1 |
+| q2 | both | model/decks/int2_noise.sp | .noise of Cs2's sampling network, both sides and both phases, times c2 (c1 in the third-order loop), and of OTA2 in its integrating-phase network, at x2 |
+| q3 | third order | model/decks/int2_noise.sp | the same with INT3's c2, INT3 taken as INT2's circuit on its own OTA2 |
 
 The noise is a seeded Gaussian sequence (seed 1) of those rms values, so it
 is an estimate from .noise and not a simulated sample of the circuit's noise.
-model_sndr runs 131072 cycles with a -6 dBFS (0.5 FS) tone on bin 128,
+The adder's and comparator 2's noise is left out, because the loop shapes
+it. model_sndr runs 131072 cycles with a -6 dBFS (0.5 FS) tone on bin 128,
 500 Hz, and takes the SNDR over bins 4 to 512 (2 kHz) with a four-term
-Blackman-Harris window (`scripts/irisum_spectrum.py`). model_dc runs the
-same parameter decks without the noise decks, the model for 256 cycles at
-+0.8 FS, and the transistor dc deck at the same corner, and prints the
-difference in ones.
+Blackman-Harris window (`scripts/irisum_spectrum.py`).
+
+model_order3 runs the third-order parameter decks and the noise decks, then
+the model four ways: the same tone without noise (row order3_sqnr) and with
+it (order3_sndr), every DC input from -0.8 to +0.8 FS in steps of 0.05 FS
+for 256 cycles without noise (order3_range, the worst window error), and
+2000 cycles at 1.0 FS followed by 0.5 FS (order3_recovery, the error over
+256 cycles starting 200 cycles after the step).
+
+The dc bench starts the transistor dc deck at the corner, runs the
+second-order parameter decks without the noise decks meanwhile, runs the
+model for the same 256 decisions at the same input, and prints the
+difference in ones (row model_agreement). The order3 bench does the same
+with ORDER high at +0.7 FS: the whole circuit of benches/order3.sp and the
+third-order model over the same 256 decisions. It prints the transistors'
+error (order3_dc), the difference in ones (order3_agreement), and the
+largest x3 at the end of phase 1 over the counted window, the transistors'
+in volts over the model's (order3_x3_peak).
 
 | Corner | a1 | e1 | vos1 (uV) | l1 | l2 | c2 | b2 | tie | q1 (uV rms) | q2 (uV rms) | SNDR (dB) | ones, model / transistors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -171,16 +214,47 @@ difference in ones.
 | ss_cold | 0.24990 | -6.1e-5 | 149.6 | 1.4e-9 | 4.8e-5 | 0.4998 | 0.2513 | +1 | 490 | 404 | 77.23 | 230 / 230 |
 | ff_hot | 0.24989 | -6.4e-6 | 22.5 | 4.8e-9 | 9.5e-5 | 0.4999 | 0.2479 | +1 | 490 | 545 | 77.46 | 229 / 231 |
 
-The table gives each corner's parameters as the CI run of commit e5211f7
-printed them (model_sndr and model_dc read the same decks and agree). At tt,
-q1 holds 93.8 uV a side of charge noise at S and 169 uV of OTA1's noise at G,
-which gives 416 of the 436 uV.
+The table above is from an old run: the second-order parameters as the CI
+run of commit e5211f7 printed them, before the third-order blocks, the held
+first decision and the corner's own bias in the parameter decks. Its model
+and transistor counts come from that run's model_dc bench, which the dc
+bench has since replaced. In that run q1 held 93.8 uV a side of charge noise
+at S and 169 uV of OTA1's noise at G at tt, which gave 416 of the 436 uV
+with a lasting step of 1.74 times each sample of OTA1's noise.
 
-The first decision after the release is made on an exactly balanced
-comparator, in the model and in the transistors, and its outcome in the
-transistor run is set by the solver's error, which no block deck can predict.
-At ff_hot the two take opposite ties, which costs the 2 counts of that corner
-(doc/failures.md, First decision after the release decided by the solver).
+The model_sndr and model_order3 benches were run alone at each corner with
+`signoff sim signoff/irisum.toml BENCH --corner CORNER` on the cells,
+decks and model of commit 6cff97d, with the first integrator and OTA1 from
+their extraction and every other block from its schematic. They read the
+figures below, which the next CI run will replace. The parameters that both benches read agree.
+
+| Corner | a1 | e1 | vos1 (uV) | l1 | l2 | c2 | b2 | tie | q1 (uV rms) | q2 (uV rms) | SNDR (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.24990 | -2.0e-5 | 14.5 | 4.5e-9 | 1.57e-4 | 0.4999 | 0.2496 | -1 | 342 | 462 | 79.92 |
+| ss_cold | 0.24990 | -6.4e-5 | 149.7 | 5.4e-9 | 1.70e-4 | 0.4998 | 0.2513 | -1 | 323 | 393 | 80.05 |
+| ff_hot | 0.24989 | -6.4e-6 | 22.5 | 4.9e-9 | 1.60e-4 | 0.4999 | 0.2479 | -1 | 425 | 564 | 78.37 |
+
+| Corner | c1 | c2 | f1 | f2 | f3 | l3 | x1max (FS) | x2max, x3max (FS) | SQNR (dB) | SNDR (dB) | range, worst error | recovery error |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.4999 | 0.4999 | 3.200 | 2.300 | 0.704 | 1.19e-4 | 1.385 | 1.444 | 100.21 | 81.34 | 0.625% FS at -0.10 FS | 0% FS |
+| ss_cold | 0.4998 | 0.4999 | 3.209 | 2.310 | 0.709 | 1.27e-4 | 1.118 | 1.159 | 99.86 | 81.94 | 0.781% FS at 0 FS | 0% FS |
+| ff_hot | 0.4999 | 0.4999 | 3.190 | 2.291 | 0.699 | 1.22e-4 | 1.403 | 1.465 | 99.97 | 79.54 | 0.625% FS at -0.10 FS | 0% FS |
+
+At tt, q1 holds 224.8 uV of the phase-1 network (both sides, of which
+123.8 uV is kT/C) and 180.7 uV of OTA1's noise at G, which leaves a lasting
+step of 1.43 times itself. The third-order model's q2 and q3 equal the
+second-order q2 at each corner, because c1 and INT3's c2 equal c2 within
+0.01%. In the DC sweep of model_order3, x3 reaches its clip at every corner.
+
+In the CI run of commit e5211f7 the first decision after the release was
+made on an exactly balanced comparator, in the model and in the
+transistors, and its outcome in the transistor run was set by the solver's
+error, which no block deck can predict. At ff_hot the two took opposite
+ties, which cost the 2 counts of that corner (doc/failures.md, First
+decision after the release decided by the solver). With ORDER low that
+decision is now held (design review R22), so the tie no longer sets the
+count. With ORDER high it is not held, because it sees y = u, which ties
+only at zero input.
 
 ## Decimator and the logic flow
 
@@ -223,6 +297,7 @@ ENABLE and RESET paths, and the paths from CLK to CLK have more than 850 ns.
 | CLK | in | 512 kHz, 45 to 55% duty. Phase 1 follows CLK high and phase 2 follows CLK low |
 | ENABLE | in | Asynchronous. High converts, low sleeps |
 | RESET | in | Asynchronous, active high, forces sleep. It must be high while the supplies ramp, because the macro has no power-on reset |
+| ORDER | in | Loop order: low for the second-order loop, high for the third-order loop. It is captured while the macro sleeps, so the order never changes while converting |
 | DOUT | out | Bitstream. Capture it on the next rising CLK edge. A positive input gives more ones |
 | READY | out | High once converting |
 | VDDA, VDDD, VSS | supply | One 1.62 to 1.98 V supply routed as two pins, tied outside the macro and at most 50 mV apart. VDDD feeds only the wake-up logic |
@@ -234,11 +309,11 @@ the differential input divided by full scale.
 
 | Folder | Contents |
 |---|---|
-| spice/ | One block a file: irisum_bias, irisum_ota1, irisum_int1, irisum_ota2, irisum_int2, irisum_comp, irisum_clkgen, the generated irisum_wake, and the top irisum_mod |
+| spice/ | One block a file: irisum_bias, irisum_ota1, irisum_int1, irisum_ota2, irisum_int2, irisum_int3 (third integrator), irisum_sum (the passive adder), irisum_comp, irisum_dsel (the decision select), irisum_clkgen and the generated irisum_wake. irisum_analog holds the bias, clocks, INT1 to INT3, the adder, both comparators, the select and the DOUT driver, and the top irisum_mod holds irisum_wake and irisum_analog |
 | rtl/ | The wake-up state machine and the sinc-squared decimator in SystemVerilog |
 | flow/ | Yosys synthesis of the wake-up logic with the Tcl script that writes its kit-cell SPICE netlist, and the OpenROAD flow script, configurations, constraints and timing checks of the wake-up logic and the decimator |
-| benches/ | ngspice testbenches, one for each figure of the specification |
-| model/ | The real-number loop model and its run bench, the command that simulates its block decks (model/decks/) and runs it, and the charge-bookkeeping model of the first integrator's phase table |
+| benches/ | ngspice testbenches, one for each figure of the specification and of the third-order rows. wake_cosim.v and wake_cosim.inc let the long whole-circuit decks run the wake-up logic in Icarus (see Using it): wake_cosim.v wraps the gate-level netlist in one input and one output vector, and wake_cosim.inc is the analog side of each copy (kit buf_1 receivers, bridges at half of the corner's VDDD, and the kit buf_2 output buffers of the kit-cell netlist) |
+| model/ | The real-number model of both loops and its run bench, the command that simulates its block decks (model/decks/) and runs it, and the charge-bookkeeping model of the first integrator's phase table |
 | scripts/ | Python measurements of the benches' waveforms, the spectrum and SNDR, the decimator's reference filter, the wiring-capacitance report, and the datasheet's plots |
 | layout/ | Magic Tcl scripts that draw irisum_ota1 and irisum_int1 from the kit's device generators |
 | tests/ | Tests of the measurements, the spectrum, the decimator reference, the flow figures and the phase table, test inputs in tests/cases/, planted faults in tests/faults/, and the RTL testbenches in tests/rtl/ |
@@ -261,6 +336,7 @@ datasheet's plots) and run the tests:
 
     python3 -m pip install -r requirements.txt
     make netlist test rtl            # rtl: wake-up logic on RTL and netlist, decimator
+    make cosim                       # build/wake/irisum_wake_cosim.vvp and irisum_wake_cosim3.vvp
 
 Draw the core, run the whole modulator at the typical corner, then every
 check of the modulator and of the drawn core:
@@ -268,14 +344,18 @@ check of the modulator and of the drawn core:
     make layout                      # build/layout/irisum_ota1.gds and irisum_int1.gds
     make sim BENCH=dc CORNER=tt      # signoff sim signoff/irisum.toml dc --corner tt
     make sim BENCH=model_sndr        # the model's SNDR at tt, with its block decks
+    make sim BENCH=order3            # the whole circuit and the model with ORDER high
+    make sim BENCH=model_order3      # the third-order model's SQNR, SNDR, range and recovery
     make flow-wake flow-sinc2        # OpenROAD flow of the wake-up logic and the decimator
     make signoff                     # signoff run signoff/irisum.toml
     signoff run signoff/irisum_int1.toml
 
 To draw a bitstream from the model, with ideal parameters or with a
-parameter file that a model_sndr run wrote:
+parameter file that a model_sndr or model_order3 run wrote (`--order 3` for
+the third-order loop):
 
     python3 model/irisum_model.py stream --out bits.txt --u 0.3 --cycles 256
+    python3 model/irisum_model.py stream --out bits3.txt --order 3 --u 0.7 --cycles 256
     python3 model/irisum_model.py stream --out tone.txt --tone --cycles 131072 \
         --params build/signoff/irisum/spec/model_sndr/tt/model_params.txt
     python3 scripts/irisum_spectrum.py tone.txt --bin 128
@@ -283,25 +363,45 @@ parameter file that a model_sndr run wrote:
 
 `bash .ci/run` does all of this from a clean clone.
 
-The configuration also lists benches that no row names, which `signoff run`
-leaves out: comp (comparator decisions, resolution time and hold through
-phase 2), clkgen (non-overlap, early-phase lead, duty), wake_logic (the
-kit-cell wake-up netlist through its edge table) and g_drift (6000 cycles of
-irisum_int1 at ff_hot). Run one with `make sim BENCH=comp CORNER=ss_cold`,
-and the long one with `make g-drift`, which takes about two hours. Its last
+The long whole-circuit decks (benches/dc.sp and benches/order3.sp through
+benches/whole_dc.inc, and benches/sleep.sp) run the wake-up logic as
+ngspice's d_cosim in Icarus. It is the gate-level netlist that `make netlist`
+synthesizes from `rtl/irisum_wake.sv`, with the kit's functional Verilog
+cell models at 0.3 ns a gate, so its flip-flops switch as events and no
+solver step can race them. `make cosim` compiles it into
+build/wake/irisum_wake_cosim.vvp, and into irisum_wake_cosim3.vvp for the
+sleep bench, whose three copies run in one Icarus instance because Icarus
+runs one design in a process. You must run `make cosim` before `signoff sim`
+or `signoff run` of dc, order3 or sleep. `make sim` and `make signoff`
+depend on it. The wake bench keeps the kit cells at transistor level at
+every corner, as the wake_logic bench does, so the logic's own edges are
+still simulated in ngspice.
+
+The configuration also holds block benches with rows of the project's own:
+comp (comparator resolution and decisions), clkgen (non-overlap and
+early-phase lead), wake_logic (the kit-cell wake-up netlist through its edge
+table in both orders) and dsel (the select's comparator clock pulses, D and
+the delay to comparator 2). The benches dc_deck and order3_deck (the
+transistor decks of dc and order3 alone, for `make ready-edges` and
+`make bitstream-check`) and g_drift (6000 cycles of irisum_int1 at ff_hot)
+have no row, so `signoff run` leaves them out. Run a bench alone with
+`make sim BENCH=comp CORNER=ss_cold`, and the long one with `make g-drift`,
+which takes about two hours. Its last
 run, on the schematic before the core was drawn, held G's common mode between -1.9 and +3.9 mV of VCM
 over 6000 cycles at ff_hot. `make netlist` rebuilds
 `spice/irisum_wake.spice` from `rtl/irisum_wake.sv`, and CI fails if the
 committed file differs.
 
-Three longer runs stay outside CI. `make crossings` runs each block's
+Longer runs stay outside CI. `make crossings` runs each block's
 shortest bench at the crossed corners (doc/crossings.md has the table of its
-last run). `make bitstream-check` compares the dc deck's bitstreams at tt and
-ss_cold, +0.8 and -0.5 FS, with the same deck at reltol 1e-4 (about 2.5 hours
-on three cores). The target as a whole has not been run. Its reference runs
-were made by hand at ss_cold, +0.8 and -0.5 FS, and at +0.8 FS today's deck
-differs from the reference from the first bit, compared over 20 bits
-(doc/failures.md, Whole-circuit run too slow). `make layout-picture` redraws doc/irisum_int1_layout.png from the
+last run). `make ready-edges` runs the dc deck's first 14 cycles at 21 inputs
+over +-0.8 FS and three corners and prints the edge on which READY rose in
+each. `make bitstream-check` holds the whole-circuit decks' solver setting
+to the acceptance rule of Irisum architecture (section CPU budget of CI):
+each count of ones within 1 of the same deck's at reltol 1e-4 without KLU
+and device bypass, and READY at edge 8, at tt and ss_cold, +0.8 and -0.5 FS
+with ORDER low and +0.7 FS with ORDER high. Its reference runs take hours.
+Its results are recorded in doc/failures.md. `make layout-picture` redraws doc/irisum_int1_layout.png from the
 built layout with scripts/layout_png.py, and `make datasheet-plots` redraws
 the datasheet's plots from the typical corner of the last `make signoff`.
 

@@ -1,8 +1,9 @@
 # Irisum datasheet
 
-Irisum is a second-order, one-bit, fully differential switched-capacitor delta-sigma modulator for SKY130 1.8 V devices. It is a hard macro that digitizes an on-die telemetry voltage in a 2 kHz band for a processor's power controller, and it sleeps between readings. You give it a differential input, a reference pair, a common-mode voltage and a 512 kHz clock, and it returns a bitstream whose density of ones follows the input. The loop is a scaled Boser-Wooley structure with two delaying integrators (oversampling ratio 128). The first integrator samples the input against a stored virtual ground (correlated double sampling, CDS), which cancels its OTA's offset and leaves the OTA's finite-gain error second order. A wake-up state machine on its own supply pin starts the bias, releases the integrators and raises READY.
+Irisum is a one-bit, fully differential switched-capacitor delta-sigma modulator for SKY130 1.8 V devices. It is a hard macro that digitizes an on-die telemetry voltage in a 2 kHz band for a processor's power controller, and it sleeps between readings. You give it a differential input, a reference pair, a common-mode voltage and a 512 kHz clock, and it returns a bitstream whose density of ones follows the input. With ORDER low the loop is a scaled Boser-Wooley structure of second order with two delaying integrators (oversampling ratio 128), and with ORDER high the same first integrator drives a third-order loop with input feed-forward (see Loop orders). The first integrator samples the input against a stored virtual ground (correlated double sampling, CDS), which cancels its OTA's offset and leaves the OTA's finite-gain error second order. A wake-up state machine on its own supply pin starts the bias, releases the integrators and raises READY.
 
 ```
+ Second order, ORDER low
             10 k                 x1                  x2
  VINP/VINN --/\/-- [INT1: CDS, OTA1] ---> [INT2: OTA2] ---> [COMP: StrongARM + SR] --+--> DOUT
                        ^ DAC +-Vref         ^ DAC                                    |
@@ -22,6 +23,7 @@ Irisum is a second-order, one-bit, fully differential switched-capacitor delta-s
 | CLK | in | VDDD | 512 kHz, 45 to 55% duty. Phase 1 follows CLK high and phase 2 follows CLK low |
 | ENABLE | in | VDDD | Asynchronous. High converts, low sleeps |
 | RESET | in | VDDD | Asynchronous, active high, forces sleep. It must be high while the supplies ramp, because the macro has no power-on reset |
+| ORDER | in | VDDD | Loop order: low for the second-order loop, high for the third-order loop. It is captured while the macro sleeps, so the order never changes while converting |
 | DOUT | out | VDDA | Bitstream. Capture it on the next rising CLK edge. A positive input gives more ones |
 | READY | out | VDDD | High once converting |
 | VDDA, VDDD, VSS | supply | | One 1.62 to 1.98 V supply routed as two pins, tied outside the macro and at most 50 mV apart. VDDD feeds only the wake-up logic, VDDA every analog block, the clock generator and the DOUT driver |
@@ -71,6 +73,76 @@ and its ideal value is the differential input divided by full scale, (VINP - VIN
 
 Start counting with the first bit captured after READY rises. A mean taken over a short window carries the loop's own end error, (x1[N] - x1[0]) / (a1 N), because the first integrator's state at the ends of the window is not part of the count. For the ideal loop over the 256 bits from READY, which are the second to the 257th decision after the integrators are released, this is up to 1.23% FS over the input range (1.225% FS at +0.731 FS, from the tests of scripts/irisum_measure.py), 0% at -0.5 FS and 0.31% FS at +0.8 FS. The error falls as 1/N, so a longer window or the decimator reduces it.
 
+## Loop orders
+
+The ORDER pin selects the loop. The wake-up logic captures ORDER while the macro sleeps and holds it until the macro sleeps again, so the order never changes while converting. Set ORDER before ENABLE rises, because a change while converting takes effect only at the next wake-up. Both loops share the drawn first integrator, the clocks, the wake-up sequence and the meaning of the bitstream, so Using the bitstream holds for both.
+
+```
+ Third order, ORDER high (CIFF)
+            10 k                 x1                  x2                  x3
+ VINP/VINN --/\/-- [INT1: CDS, OTA1] -+-> [INT2: OTA2] -+-> [INT3: OTA3] -+
+      |                ^ DAC +-Vref    |    (no DAC)     |                 |
+      |                |               v                 v                 v
+      +----------------|-------> [SUM: u + 3.20 x1 + 2.30 x2 + 0.704 x3] --> [COMP2] --+
+                       |                                                               |
+                       +-------------------------------- D, DB <-- [DSEL] <-----------+--> DOUT
+```
+
+| | Second order, ORDER low | Third order, ORDER high |
+|---|---|---|
+| Loop | Scaled Boser-Wooley, two delaying integrators | Input feed-forward (CIFF), three integrators and a passive adder, with a1 = 0.25, c1 = c2 = 0.5 and weights f1 = 3.20, f2 = 2.30, f3 = 0.704 |
+| Input range | -0.8 to +0.8 FS | -0.8 to +0.8 FS |
+| Second integrator | Takes D through its DAC capacitor (Cd2, 125 fF) | Loses its DAC. The Cd2 plate stays at VCM in both phases |
+| Third integrator, adder and comparator 2 | Unbiased and parked at VCM | Biased (IB3 to OTA3, comparator 2 enabled by ord3) and clocked |
+| D taken from | Comparator 1 on x2, through the select | Comparator 2 on the adder's sum, through the select |
+| First decision after the release | Held. D stays low through the decision at edge 7, so the first integration takes v = -1 in every run | Not held, because that decision sees the input alone |
+| Rows | The specification's | The project's own (Rows of the third-order loop) |
+
+Each state of the third-order loop swings less than in the second-order loop, because with the input fed forward the first integrator sees only shaped quantization noise. In the model's DC sweep x3 reaches its clip at every corner, and every DC input of the range still converts (row order3_range, worst window error 0.63 to 0.78% FS in the model_order3 runs named below).
+
+The table below gives each mode at each corner. The SNDR figures come from the model with noise estimated from .noise, because ngspice's devices are silent in transient. They were read from `signoff sim signoff/irisum.toml model_sndr --corner C` and `signoff sim signoff/irisum.toml model_order3 --corner C` on the cells, decks and model of commit 6cff97d, with the first integrator and OTA1 from their extracted layout and every other block from its schematic, and the next CI run will replace them. The second-order power comes from the dc bench of the CI run of commit e5211f7, before the third-order blocks were placed in the top. The third-order power is the order3 bench's power_uw (whole circuit, transistors, +0.7 FS), which no run has recorded yet.
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| SNDR, second order | 79.9 dB | 80.0 dB | 78.4 dB | model_sndr, model with noise estimated from .noise |
+| SNDR, third order | 81.3 dB | 81.9 dB | 79.5 dB | model_order3, model with noise estimated from .noise |
+| SQNR, third order | 100.2 dB | 99.9 dB | 100.0 dB | model_order3, model without noise |
+| Active power, second order | 33.0 uW at -0.5 FS | 23.0 uW at +0.8 FS | 49.7 uW at +0.8 FS | dc bench of the CI run of commit e5211f7, transistors |
+| Active power, third order | not recorded yet | not recorded yet | not recorded yet | from the order3 bench of the CI run (power_uw at +0.7 FS), transistors |
+
+The third order gains 1.2 to 1.9 dB of SNDR over the second order at each corner, because thermal noise, not quantization noise, sets both (Noise in the third order).
+
+### Noise in the third order
+
+Thermal noise stays the first integrator's. Its sampled kT/C noise and OTA1's noise reach the output unshaped in both loops, while the noise of the second and third integrators, the adder and comparator 2 is shaped by the loop. The third order lowers only the quantization noise (100.0 dB SQNR on the ideal loop against 85.4 dB for the second-order loop, Irisum architecture, section Third-order loop), so its SNDR sits at the same thermal floor. The model's q1 is the same in both loops at a corner, its q2 takes c1 in place of c2, and its q3 takes INT3 as INT2's circuit on its own OTA2. The 80 dB stretch row is judged on the second-order loop.
+
+### Power in the third order
+
+With ORDER high, OTA3 adds 3 uA and comparator 2 about 0.1 uA, about 6 uW at tt (Irisum architecture, section Third-order loop), so the budget is about 39 uW against the 60 uW row. The adder carries only switched charge. With ORDER low, the third integrator, OTA3 and comparator 2 are unbiased and parked, and in sleep every one of them is off, so the sleep rows hold for both values of ORDER.
+
+### Rows of the third-order loop
+
+The specification's rows judge the second-order loop. The third-order loop is held to rows of the project's own in `signoff/irisum.toml`, at tt, ss_cold and ff_hot. A count of ones cannot tell a working third integrator from a dead one, so the SQNR and the x3 peak carry that check.
+
+| Row | Bench | Limit | What it checks |
+|---|---|---|---|
+| order3_dc | order3 (whole circuit, transistors) | at most 2% FS | 256-cycle mean at +0.7 FS against the input |
+| order3_agreement | order3 | at most 2 counts | Count of ones over the same 256 decisions, model against transistors |
+| order3_x3_peak | order3 | 0.7 to 1.3 | Largest x3 over the window, transistors over model. A dead or reversed third integrator moves it (design review R23 and R28) |
+| order3_sqnr | model_order3 | at least 95 dB | -6 dBFS 500 Hz tone, model without noise. The ideal loop reads 100.0 dB, and 83.7 dB with the third integrator dead |
+| order3_sndr | model_order3 | at least 74 dB | The same tone with noise estimated from .noise |
+| order3_range | model_order3 | at most 2% FS | Worst 256-cycle error over every DC input from -0.8 to +0.8 FS in steps of 0.05 FS |
+| order3_recovery | model_order3 | at most 2% FS | 2000 cycles at 1.0 FS, then 0.5 FS. Error over 256 cycles starting 200 cycles after the overload ends |
+| order3_adder_weights | sum | at most 5% | Largest error of the x1, x2 and x3 weights over the input's, against 3.20, 2.30 and 0.704 |
+| order3_adder_settled | sum | at least 0 ns | Margin from the adder's common node settling to comparator 2's clock |
+| order3_int3_gain | int3 | 0.475 to 0.525 | One step of x3 over x2 (c2 = 0.5) |
+
+The planted fault `tests/faults/int3_bias_switch_swapped.patch` leaves OTA3 unbiased and must fail order3_sqnr.
+
+### Decimating the third-order bitstream
+
+The sinc-squared decimator wastes the third order. On the ideal loop the sinc-squared words read 70.2 dB, against 98.2 dB with sinc-cubed words (Irisum architecture, section Third-order loop). In third-order mode, take the bitstream into a sinc-cubed or sharper filter in the processor.
+
 ## Sizing budget
 
 ### How the first integrator works
@@ -119,7 +191,7 @@ A -6 dBFS tone is 0.5 V in amplitude, 354 mV rms. The 74 dB SNDR row therefore l
 
 kT/C noise alone would reach the row's 70.5 uV at Cs = 66 fF (105 C). Holding it to a quarter of the row's noise power (35 uV) needs Cs of at least 0.26 pF. Cs = 1 pF keeps it at 18.1 uV (6.6% of the row's noise power at 105 C), so the OTA noise, which CDS also doubles, and the quantization noise keep most of the budget. Irisum architecture estimates 25 uV in band with the OTA noise, an 83 dB thermal SNR.
 
-The model's noise comes from .noise, because ngspice's devices are silent in transient, so it is an estimate and not a simulated sample of the circuit. At tt in the CI run of commit e5211f7, the int1_noise deck of the model_sndr bench gives 93.8 uV a side for the charge that S holds when its switch opens (Cs and Ch, referred to Cs), and 276 uV at OTA1's differential output in its integrating-phase network, which is 169 uV at G. Each sample of OTA1's noise at G leaves a lasting step of 1.74 times itself in x1, referred to the input, in each phase (the CDS phase-table model), so the model adds 436 uV rms a sample at the input, 38.6 uV in band, of which OTA1 gives 91% of the power. The thermal SNR is then 79.2 dB at tt, 4 dB below the plan's 83 dB, whose 25 uV assumed less OTA noise than this .noise run gives. Which of OTA1's devices dominate was not separated.
+The model's noise comes from .noise, because ngspice's devices are silent in transient, so it is an estimate and not a simulated sample of the circuit. At tt in the CI run of commit e5211f7, the int1_noise deck of the model_sndr bench gives 93.8 uV a side for the charge that S holds when its switch opens (Cs and Ch, referred to Cs), and 276 uV at OTA1's differential output in its integrating-phase network, which is 169 uV at G. Each sample of OTA1's noise at G leaves a lasting step of 1.74 times itself in x1, referred to the input, in each phase (the CDS phase-table model), so the model adds 436 uV rms a sample at the input, 38.6 uV in band, of which OTA1 gives 91% of the power. The thermal SNR is then 79.2 dB at tt, 4 dB below the 83 dB of Irisum architecture (First integrator), whose 25 uV assumed less OTA noise than this .noise run gives. Which of OTA1's devices dominate was not separated.
 
 The 10 kohm source and the input switch (about 10 kohm at ss_cold) charge Cs with a time constant of about 20 ns, so the sample settles to 0.1% in about 140 ns of the 820 ns phase.
 

@@ -40,7 +40,7 @@ The faster settings tried on those 30 cycles, with the CPU time of each:
 
 The tolerance failures are hold races in the wake-up logic's kit flip-flops, which the solver's step error decides (at ff_hot with chgtol 3e-13, state_0 took the new synchroniser value on the same edge). Options changed by `stop`, `option` and `resume` in the middle of a run had no effect.
 
-No setting passes the acceptance rule of the plan, which keeps a faster setting only where its 256-bit stream equals a reltol 1e-4 run's. Today's deck itself fails it: at ss_cold and +0.8 FS its stream differs from the reference from the first bit. The first decision after int_rst falls sees less than 0.2 uV at the comparator, so the solver's error decides it, and every later bit follows from it. Only the count of ones agrees (230 of 256 in every run at ss_cold, +0.8 FS). The whole-circuit decks therefore keep their settings and do not take KLU either, because no setting can be shown to pass the rule. The offset bench now releases the integrators at CLK edge 3, 2.1 us after the bias starts (its slowest start-up is 1.42 us), and fits 4 samples instead of 9. It keeps its tolerances, reads 0.24660 mV against 0.24638 mV for the old deck on the same extracted sample at tt, and takes 45 to 62 s a sample instead of 171 s. The dc run stays at 26.5 minutes of one core at ss_cold on the extracted core, and cpu_budget stays in `signoff/pending`. Two routes remain: hold D at a known level until READY, so the first decision no longer depends on numerical noise, and a two-stage run that loosens trtol once the wake-up logic is static after READY.
+No setting passes the acceptance rule of Irisum architecture (CPU budget of CI), which keeps a faster setting only where its 256-bit stream equals a reltol 1e-4 run's. Today's deck itself fails it: at ss_cold and +0.8 FS its stream differs from the reference from the first bit. The first decision after int_rst falls sees less than 0.2 uV at the comparator, so the solver's error decides it, and every later bit follows from it. Only the count of ones agrees (230 of 256 in every run at ss_cold, +0.8 FS). The whole-circuit decks therefore keep their settings and do not take KLU either, because no setting can be shown to pass the rule. The offset bench now releases the integrators at CLK edge 3, 2.1 us after the bias starts (its slowest start-up is 1.42 us), and fits 4 samples instead of 9. It keeps its tolerances, reads 0.24660 mV against 0.24638 mV for the old deck on the same extracted sample at tt, and takes 45 to 62 s a sample instead of 171 s. The dc run stays at 26.5 minutes of one core at ss_cold on the extracted core, and cpu_budget stays in `signoff/pending`. Two routes remain: hold D at a known level until READY, so the first decision no longer depends on numerical noise, and a two-stage run that loosens trtol once the wake-up logic is static after READY.
 
 ### Whole-circuit run with the third-order blocks
 
@@ -48,7 +48,7 @@ The third-order blocks and the wider wake-up logic took the top from 800 to 1271
 
 Over whole runs the saving was smaller. The first select drove comparator 2's delay chain and two level latches on every CMP edge, also with ORDER low. They added about 85 time points a cycle in the 40 ns after each CLK edge (541 against 438 a cycle on the old top in the same window), and a full 266-cycle run with KLU and bypass took 63 to 69 minutes of CPU time with nine runs sharing the machine. The select now starts the delay chain from CMP and ORD3, so it sits still with ORDER low, and takes ORD3 and DHOLD without latches. They change only while CMP is low, more than 10 ns before P1, and the sleep entry that may cut a pulse disables and precharges both comparators anyway. A 40-cycle run then took 382 s against 596 s with the latches.
 
-The whole-circuit decks now run at reltol 2e-3 and trtol 3 with KLU and bypass, 236 s for the same 40 cycles (38% less). The looser truncation error had made the kit flip-flops miss clock edges before, and the forced time points after each CLK edge now hold every step through their switching below 0.1 ns. The setting is kept only because it passes the plan's acceptance rule (Irisum architecture, CPU budget of CI): the same wake-up edge table at every corner (make ready-edges) and the reltol 1e-4 deck's count of ones within 1 at tt and ss_cold, +0.8 and -0.5 FS (make bitstream-check). The results of both are in the note below.
+The whole-circuit decks ran at reltol 1e-3 and trtol 1 with KLU and bypass. This note first gave them reltol 2e-3 and trtol 3, with 236 s for the same 40 cycles (38% less), and said that the setting passed the acceptance rule of Irisum architecture (CPU budget of CI): the same wake-up edge table at every corner (make ready-edges) and the reltol 1e-4 deck's count of ones within 1 at tt and ss_cold, +0.8 and -0.5 FS (make bitstream-check). Both statements were wrong. No result of `make bitstream-check` was recorded, and the target ran the second-order deck only, so the setting was never shown to pass the rule and never checked with ORDER high. The forced time points after each CLK edge hold every step through the kit flip-flops' switching below 0.1 ns. What `make ready-edges` found is in the note below.
 
 ### READY counted one edge early in a fast run
 
@@ -192,7 +192,7 @@ Magic's sky130 extraction counts metal4 over metal3 through each MIM unit as ext
 
 ### G over its wiring budget
 
-The first drawn core carried about 60 fF of wiring on each G against the plan's 40 fF (83.3 and 84.7 fF in all, of which 23.7 fF is the Ch units' own plate parasitics). OTA1's INP and INN stubs sat at its left end, so each G ran back about 80 um under the array, and about 21 fF came from OTA1's own input wiring beside vbn, tail and foldp.
+The first drawn core carried about 60 fF of wiring on each G against the 40 fF that Irisum architecture allows in its section Drawn first integrator (83.3 and 84.7 fF in all, of which 23.7 fF is the Ch units' own plate parasitics). OTA1's INP and INN stubs sat at its left end, so each G ran back about 80 um under the array, and about 21 fF came from OTA1's own input wiring beside vbn, tail and foldp.
 
 OTA1's inputs now leave at the right end of its top edge, where G comes down from the array, and each G trunk runs straight down to its stub. The extraction reads 62.4 fF on gp and 62.8 fF on gn in all, so 38.7 and 39.1 fF of wiring (extracted by the layout scripts of this landing, `signoff/irisum_int1.toml`).
 
