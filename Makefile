@@ -94,7 +94,7 @@ BITSTREAM_DIR := build/bitstream
 BITSTREAM_JOBS ?= 6
 DC_RUNS := tt_vdiff_0.8 tt_vdiff_-0.5 ss_cold_vdiff_0.8 ss_cold_vdiff_-0.5
 ORDER3_RUNS := tt_vdiff_0.7 ss_cold_vdiff_0.7
-FAST_OPTION := .option method=gear reltol=1e-3 trtol=7 klu bypass=1
+FAST_OPTION := .option method=gear reltol=1e-3 trtol=3 klu bypass=1
 REFERENCE_OPTION := .option method=gear reltol=1e-4 trtol=1
 
 bitstream-check: cosim

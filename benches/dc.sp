@@ -13,7 +13,7 @@ Irisum whole modulator, DC input, 256 cycles after READY
 .control
 set num_threads=1
 * ngspice cuts trtol to 1 in a deck with XSPICE devices unless xtrtol is set
-set xtrtol=7
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(enable) v(dout) v(ready) v(vdda) v(vddd) v(fs) v(vdiff) v(vcm) i(vdda) i(vddd) i(vrefp_src) i(vrefn_src)

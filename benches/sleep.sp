@@ -102,11 +102,11 @@ alogic [clk_d_a enable_d_a reset_d_a order_d_a clk_d_b enable_d_b reset_d_b orde
 
 * Gear, because trapezoidal ringing after a comparator decision flips the
 * latch in simulation. Tolerances, KLU and device bypass as in the dc deck.
-.option method=gear reltol=1e-3 trtol=7 klu bypass=1
+.option method=gear reltol=1e-3 trtol=3 klu bypass=1
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=3
 save v(vdda_a) i(vdda_a) i(vdda_b) i(vdda_c) i(vddd_a) i(vddd_b) i(vddd_c) v(vcm) v(ready_b) v(ready_c)
 save v(xa.x1p) v(xa.x1n) v(xa.x2p) v(xa.x2n) v(xb.x1p) v(xb.x1n) v(xb.x2p) v(xb.x2n)
 save v(xc.x1p) v(xc.x1n) v(xc.x2p) v(xc.x2n)

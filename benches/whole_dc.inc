@@ -61,11 +61,13 @@ vdiff_probe vdiff 0 {vdiff}
 
 * Gear, because trapezoidal ringing after a comparator decision flipped the
 * latch in simulation. reltol 1e-3, because the bitstream depends only on the
-* state settled at the end of each phase, and trtol 7 (xtrtol in the control
+* state settled at the end of each phase, and trtol 3 (xtrtol in the control
 * section), KLU and device bypass for CPU time. With the wake-up logic in
-* Icarus no kit flip-flop is left in the solver to race, the comparators lock
-* their decisions, and the forced time points keep the steps short where the
-* logic and the latches switch, so the looser truncation error is safe. The
-* setting is kept because it gives the count of ones of the reltol 1e-4 deck
-* without KLU and bypass within 1, and READY at edge 8 (doc/failures.md).
-.option method=gear reltol=1e-3 trtol=7 klu bypass=1
+* Icarus no kit flip-flop is left in the solver to race. At trtol 7 the
+* comparators' small nodes fell below the truncation check: comparator 2 took
+* a whole decision on a 72 mV input in one 0.4 ns step and got it wrong, and
+* the third-order loop ran into x3's clip. trtol 3 gives the adder's sum
+* within 1 mV of trtol 1 over the same decisions. The setting is kept because
+* it gives the count of ones of the reltol 1e-4 deck without KLU and bypass
+* within 1, and READY at edge 8 (doc/failures.md).
+.option method=gear reltol=1e-3 trtol=3 klu bypass=1
