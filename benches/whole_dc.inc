@@ -66,8 +66,10 @@ vdiff_probe vdiff 0 {vdiff}
 * Icarus no kit flip-flop is left in the solver to race. At trtol 7 the
 * comparators' small nodes fell below the truncation check: comparator 2 took
 * a whole decision on a 72 mV input in one 0.4 ns step and got it wrong, and
-* the third-order loop ran into x3's clip. trtol 3 gives the adder's sum
-* within 1 mV of trtol 1 over the same decisions. The setting is kept because
-* it gives the count of ones of the reltol 1e-4 deck without KLU and bypass
-* within 1, and READY at edge 8 (doc/failures.md).
+* the third-order loop ran into x3's clip. trtol 3 gave the adder's sum
+* within 1 mV of trtol 1 over the same decisions on the first 40 cycles at
+* tt. The acceptance rule, the count of ones within 1 of the reltol 1e-4
+* deck without KLU and bypass, has not been completed for this setting: no
+* reference run has finished (doc/failures.md, Acceptance rule of the
+* whole-circuit setting not completed).
 .option method=gear reltol=1e-3 trtol=3 klu bypass=1

@@ -371,15 +371,22 @@ covers each fix.
        compiled by ``make cosim``. Kit buf_1 receivers, bridges at half of
        VDDD and the kit buf_2 output buffers connect it
        (``benches/wake_cosim.inc``), so no ideal source drives an analog
-       block. The decks run at reltol 1e-3 and trtol 7 with KLU and bypass,
-       and keep the forced time points after each CLK edge. They set
-       ``xtrtol=7``, because ngspice cuts trtol to 1 in a deck with XSPICE
-       devices otherwise. Each comparator passes its StrongARM decision to
-       the set-reset latch only while its clock is high and locks the first
-       complete decision until the clock falls
-       (``spice/irisum_comp.spice``), because one long solver step about
-       10 ns before the end of phase 1 flipped a regenerated StrongARM and
-       DOUT glitched. The wake bench keeps the kit cells at transistor level
+       block. The decks run at reltol 1e-3 and trtol 3 (``xtrtol=3``,
+       because ngspice cuts trtol to 1 in a deck with XSPICE devices
+       otherwise) with KLU and bypass, and keep the forced time points after
+       each CLK edge. Each comparator passes its StrongARM decision to the
+       set-reset latch only while its clock is high, locks the first complete
+       decision until the clock falls, and loads each latch node with about
+       100 fF (``spice/irisum_comp.spice``), and the long decks force time
+       points every 0.1 ns for 3.2 ns and every 0.4 ns for 3.2 ns more after
+       each rising comparator clock (``benches/force_decisions.inc``), since
+       with 0.4 ns alone comparator 2 decided wrong on inputs of a few
+       millivolts at trtol 3 and x3 peaked at twice the model's. At trtol 7 a StrongARM froze near
+       its trip point, the idle latch flipped in one long step, and
+       comparator 2 took a wrong decision inside one step, which ran the
+       third-order loop into x3's clip (doc/failures.md, Whole-circuit runs
+       with the wake-up logic in Icarus). The wake bench keeps the kit cells
+       at transistor level
        at every corner. ``.ci/run`` prints its total CPU time.
      - ``.ci/run``'s printed CPU total and wall time on a clean clone. The
        README's table of run times. The acceptance rule in both orders

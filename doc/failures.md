@@ -58,6 +58,50 @@ The first sweep of `make ready-edges` with KLU and bypass read READY at edge 7 i
 
 The first whole-circuit run with ORDER high drew 94 uA from VREFP and 55 uA into VREFN at tt, and its bitstream drifted from the ideal loop's. The select then drove INT2's DAC with D and DB both low in the third-order loop, and with both low the PMOS halves of both reference transmission gates conducted, joining VREFP and VREFN through the DAC node at 1.03 V. No single complementary pair can open both gates. INT2 now makes its own select pairs from D, DB and ORD3 with two NOR gates, and its reference pins carry 0.15 uA with ORDER high.
 
+### Whole-circuit runs with the wake-up logic in Icarus
+
+The dc, order3 and sleep decks run the gate-level wake-up logic in Icarus through d_cosim (benches/wake_cosim.inc). On its own that saves little. The dc deck's first 30 cycles at ss_cold and +0.8 FS took 78,655 Newton iterations and 17,032 accepted time points at trtol 1, against 77,926 and 16,916 with the kit cells in the solver (ngspice `rusage all`, 200 s with three runs sharing the machine). The truncation tolerance is the lever, and `.option trtol=7` alone changed nothing (78,897 iterations): ngspice cuts trtol to 1 in any deck with XSPICE devices, and says "Reducing trtol to 1 for xspice 'A' devices" in the log, unless the control section sets xtrtol.
+
+The settings tried, each at ss_cold and +0.8 FS unless the row says otherwise:
+
+| Setting | Run | Newton iterations | CPU | Result |
+|---|---|---|---|---|
+| trtol 1, forced points | first 30 cycles | 78,655 | 200 s | READY at edge 8, DOUT in its window |
+| trtol 7, forced points | first 30 cycles | 46,904 | 88 s | clean over 30 cycles |
+| trtol 7, no forced points | first 30 cycles | 37,538 | 71 s | DOUT glitched: comparator 1's regenerated StrongARM flipped in one 1.2 ns step about 10 ns before phase 1 ended, while x2 moved 2 mV, and the set-reset latch followed |
+| the same with the decision lock in the comparators | first 30 cycles | 39,171 | 67 s | clean over 30 cycles |
+| trtol 7, no forced points, lock (first acceptance runs) | 4 whole dc runs, tt and ss_cold, +0.8 and -0.5 FS | 404,066 to 425,516 | 1050 to 1118 s | 231, 231, 66 and 65 ones, but DOUT changed 982 to 989 ns after its CLK edge in three runs, and d_cosim reported a time reversal at edge 8 in one, an ngspice error that voids the run |
+| trtol 7, forced points, lock (second acceptance runs) | 4 dc and 2 order3 runs | 466,798 to 536,148 | 988 to 1080 s | no time reversal; 65, 230, 65 and 231 ones, 218 and 218 with ORDER high; DOUT changed 978 to 985 ns after its CLK edge in five runs |
+| chgtol 1e-15 and 1e-16 | first 13 cycles at tt | 28,628 and 37,953 against 22,289 | | latch flips gone, but 90,775 iterations for the first 30 cycles at ss_cold with the 32-tooth comb, more than trtol 1, so dropped |
+| 32 teeth of 0.2 ns after each comparator clock | first 30 cycles | 64,939 | 163 s | |
+| 16 teeth of 0.4 ns, 50 or 200 fF on the latch nodes | first 13 cycles at tt | 20,199 and 20,012 | | clean |
+| trtol 7, forced points, 16 teeth, 100 fF latch load (third acceptance runs) | 4 dc and 2 order3 runs | 562,891 to 624,339 | 1416 to 1670 s | DOUT in its window and READY at edge 8 in all six; 230, 64, 230 and 65 ones, 218 and 218 with ORDER high, but x3 peaked at 1.62 to 1.78 V, its clip, where the model peaks at 0.57 FS |
+| trtol 1, 2, 3 and 4 | first 26 to 50 order3 cycles at tt, +0.7 FS | about 132,000, 115,110, 106,119 and 99,209 for 40 cycles | | the same decisions, the adder's sum within 1 mV across the four |
+
+Three failures of the looser tolerance were found in turn. In the second runs, comparator 1 sat undecided for a whole phase with its outputs at 0.878 and 0.879 V until the P1E edge tipped it 5 ns before phase 2, because Gear with a step of more than about four regeneration time constants damps the unstable mode instead of growing it. benches/force_decisions.inc now forces time points through 6.4 ns after each rising comparator clock. In the same runs the set-reset latch flipped in one 0.8 ns step at the P1E edge with both requests inactive (with device bypass off too), because the kit gates' few femtofarads hold less charge than the truncation check's tolerance. Each latch node now carries about 100 fF, which makes such a flip a charge error that the check rejects. In the third runs comparator 2 decided 0 on a +72 mV sum with the whole evaluation inside one 0.4 ns step, the StrongARM's own nodes being too small for the truncation check, and the third-order loop ran into x3's clip (R28's signature, which order3_x3_peak catches). The decks therefore run at trtol 3, which took the same decisions as trtol 1 on those cycles for 20% fewer iterations, and keep the forced points after each CLK edge, which also hold the steps after each rising edge inside d_cosim's margin. At trtol 3 the 0.4 ns teeth still let comparator 2 decide wrong on inputs of a few millivolts, and the decks now start with 32 teeth of 0.1 ns (x3's peak in the long decks).
+
+### x3's peak in the long decks
+
+In the CI run of commit 5f749d4, at trtol 3 with 16 teeth of 0.4 ns after each comparator clock, order3_x3_peak read 2.05 at tt, 1.79 at ss_cold and 1.14 at ff_hot against its 0.7 to 1.3, while order3_dc and order3_agreement passed. Two changes were run with `signoff sim signoff/irisum.toml order3 --corner tt,ss_cold --at vdiff=0.7`, each on its own copy of the repository, with comparator 2's input, clock and Q saved as well (the deck of the repository saves neither):
+
+| Setting | x3 peak over the model's, tt / ss_cold | Ones, transistors / model, tt / ss_cold | Accepted and rejected time points, tt | Analysis time, tt / ss_cold |
+|---|---|---|---|---|
+| trtol 3, 16 teeth of 0.4 ns (CI run of commit 5f749d4) | 2.05 / 1.79 | | | CPU 32.4 to 35.1 min a run |
+| trtol 3, 16 teeth of 0.4 ns, the sense bridge at 1 ps | 2.10 / 1.40 | 218 / 217, 218 / 218 | 166,948 and 29,011 | 3027 / 3114 s |
+| trtol 3, 32 teeth of 0.1 ns then 8 of 0.4 ns, the sense bridge at 1 ps | 1.00 / 1.04 | 217 / 217, 218 / 218 | 220,969 and 29,591 | 3476 / 3526 s |
+
+The analysis times were taken with four to twelve runs sharing the machine, whose virtual cores lost about half their time to the host with eight runs busy, so they compare the two changes with each other and not with CI. A third change, trtol 1 with the coarse teeth, was stopped unfinished once the fine teeth had passed.
+
+The first change's waveforms were read at each rising edge of comparator 2's clock. The integrators followed the model's equations: x3's step over x2 fits 0.4999 at ss_cold and 0.5000 at tt with 0.09 and 0.14 mV rms left over, and x2's over x1 0.4999 and 0.5001 with 0.10 and 0.18 mV. Comparator 2's input was 0.1337 (ss_cold) and 0.1334 (tt) of u + f1 x1 + f2 x2 + f3 x3, the states 100 ns before the decision, with 4 and 6 uV rms left over, so the adder was right too. At tt comparator 2 decided against the sign of its input 6 times in 260, on inputs of -5.1, +6.4, +5.0, -2.2, +4.2 and -2.3 mV, with steps of at most 0.42 ns in the 8 ns after the clock, and x3 ran out to 1.20 V after the second and fourth of them. The same circuit with the fine teeth below decided 14 inputs within 12 mV of zero right, down to 1.9 mV, and the comp bench decides 1 mV inputs right, so these were errors of the solver. At ss_cold it decided by the sign every time, but its trajectory still left the model's and x3 peaked at 0.77 V against the model's 0.55 FS.
+
+The model shows how little it takes. With the tt parameters of that run, the model's x3 peak over the 256 cycles is 0.572 FS at +0.7 FS, and 0.535 to 0.683 FS at inputs of 0.698 to 0.702 FS (model_params.txt of the run, `vvp -n irisum_mod.vvp +u=U +cycles=256 +order=3`). A transcription of the third-order equations of The model (README) in Python, run outside the repository and not committed, gave the same 217 ones and 0.572 FS. From 200 random starting states of 0.05 FS rms it took x3 to its clip within the 256 cycles in 65% of the starts at tt and 66% at ss_cold, and with decisions drawn at random wherever the sum was within 0.02 FS of zero it reached the clip in 2 of 5 seeds. So a working loop at +0.7 FS can run x3 into its clip, and the row holds the circuit to the model's one trajectory, which only a run that takes every decision the model takes can follow.
+
+With 32 teeth of 0.1 ns from the clock's crossing, comparator 2 took no decision against the sign of its input in either run, and x3 peaked at 0.572 V at tt, the model's own peak, and 0.568 V at ss_cold. benches/force_decisions.inc now forces those points after each rising comparator clock in the dc and order3 decks, at about 15% more analysis time than the coarse teeth.
+
+### Acceptance rule of the whole-circuit setting not completed
+
+`make bitstream-check` runs the fast dc and order3 decks at tt and ss_cold (+0.8 and -0.5 FS with ORDER low, +0.7 FS with ORDER high), writes each reference deck from its fast deck with the option line replaced by reltol 1e-4 and trtol 1 without KLU and bypass (xtrtol removed, forced points kept), and compares the counts of ones, READY's edge and DOUT's window. The references were started three times, each time on the deck then under test. The last six ran for about 38 minutes of CPU each (116 minutes of wall time, sharing the machine with the fast runs and, at the lowest priority, with a CI run) and had not finished when they were stopped, so the comparison with the references has not been made for any setting. The fast halves' own checks are in the note above: at trtol 7 with the comb and the latch load every run had READY at edge 8 and DOUT in its window, but the third-order loop was wrong, which the counts alone did not show (218 ones in both orders of trtol). At trtol 3, the setting kept, the CI run of commit 5f749d4 gave READY at edge 8, DOUT in its window and the model's count within 1 in every dc and order3 run, but x3's peak failed at tt and ss_cold (x3's peak in the long decks), which the fine teeth after each comparator clock repaired. A fourth start of the references, on the decks of commit 5f749d4 at the lowest priority beside the x3 runs, was stopped after a few seconds of CPU each, because with eight runs busy the machine's virtual cores lost about half their time to the host. `make ready-edges` has not been run on the present decks. Both stay in `signoff/pending` (acceptance_rule).
+
 ## OTA1 and OTA2
 
 ### Transmission gates near VCM at ss_cold
