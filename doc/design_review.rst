@@ -350,8 +350,10 @@ covers each fix.
        the count of ones within 1 of a reltol 1e-4 deck without KLU and
        bypass, and READY at edge 8, at tt and ss_cold, +0.8 and -0.5 FS with
        ORDER low and +0.7 FS with ORDER high.
-     - ``make bitstream-check`` in both orders, its results in
-       doc/failures.md.
+     - ``make bitstream-check`` in both orders. Not completed, because no
+       reference run has finished (doc/failures.md, Acceptance rule of the
+       whole-circuit setting not completed, and acceptance_rule in
+       ``signoff/pending``).
    * - R30
      - The clean-clone CI run of the third-order landing used about 635
        core-minutes and took 136 minutes on 8 cores, against the
@@ -388,6 +390,9 @@ covers each fix.
        with the wake-up logic in Icarus). The wake bench keeps the kit cells
        at transistor level
        at every corner. ``.ci/run`` prints its total CPU time.
-     - ``.ci/run``'s printed CPU total and wall time on a clean clone. The
-       README's table of run times. The acceptance rule in both orders
-       (R29).
+     - ``.ci/run``'s printed CPU total and wall time on a clean clone:
+       474.3 core-minutes and 104.5 minutes on commit 72fe69c, so the
+       targets of 330 core-minutes and 90 minutes are missed and stay in
+       ``signoff/pending`` (cpu_budget). The README's table of run times.
+       The acceptance rule in both orders (R29), not completed
+       (acceptance_rule in ``signoff/pending``).

@@ -31,15 +31,14 @@ DC_LIMIT_PCT = 2.0
 DC_GRID = np.linspace(-0.8, 0.8, 161)
 
 # 256-cycle counts of the dc rows, first integrator from its extracted layout,
-# in the CI run of commit e5211f7, the same as in that of d1c1904 (input in FS,
-# ones, corner)
+# in the CI run of commit 72fe69c (input in FS, ones, corner)
 TRANSISTOR_POINTS = [
     (0.8, 231, "tt"),
-    (0.8, 231, "ff_hot"),
+    (0.8, 230, "ff_hot"),
     (0.8, 230, "ss_cold"),
-    (-0.5, 64, "tt"),
+    (-0.5, 65, "tt"),
 ]
-TRANSISTOR_RUN = "CI run of commit e5211f7"
+TRANSISTOR_RUN = "CI run of commit 72fe69c"
 CORNER_MARKERS = {"tt": ("o", 9, "tab:green"), "ff_hot": ("s", 13, "tab:red"), "ss_cold": ("^", 9, "tab:purple")}
 
 # Cycles shown around the wake-up of case a
@@ -221,8 +220,8 @@ def command_wake(args):
     time_us = time[shown] * 1e6
 
     # Take OTA1's output common mode from VCM
-    bias = irisum_measure.column(waves, "v(xa.xbias.vp)")[shown]
-    common = 0.5 * (irisum_measure.column(waves, "v(xa.x1p)") + irisum_measure.column(waves, "v(xa.x1n)"))
+    bias = irisum_measure.column(waves, "v(xa.xanalog.xbias.vp)")[shown]
+    common = 0.5 * (irisum_measure.column(waves, "v(xa.xanalog.x1p)") + irisum_measure.column(waves, "v(xa.xanalog.x1n)"))
     common = common - irisum_measure.column(waves, "v(vcm)")
     common_mv = common[shown] * 1e3
 

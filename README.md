@@ -46,64 +46,101 @@ OpenROAD flow.
 ## Results
 
 Every figure below comes from one clean-clone run of `bash .ci/run` (commit
-e5211f7), which ran `signoff run` on both configurations at the corners tt
-(1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C) and ff_hot (1.98 V,
-105 C, low R and C). irisum_int1 and irisum_ota1 were simulated from their
-extracted layout (capacitance only) in every bench that holds them (dc, wake,
-sleep, cte, offset, ota1_loop, and the model's block decks). Every other block
-was simulated from its hand-written schematic. `signoff/irisum.toml` ended in
-SIGNOFF PASS, all 22 items of its spec check passed (the stretch SNDR row
-is printed as missed and gates nothing), and `signoff/irisum_int1.toml` in
-SIGNOFF PASS. The whole run took 75 minutes (4492 s), of which the spec
-group of `signoff/irisum.toml` took 59 minutes (3537 s). The later
-commits add tests of the model command, move the CDS leak into
-`model/cds_charge.py` unchanged, and edit the documents, plots and pending
-reasons.
+72fe69c, empty HOME, a copy of the shared documents beside it), which ran
+`signoff run` on both configurations at the corners tt (1.8 V, 27 C),
+ss_cold (1.62 V, -20 C, high R and C) and ff_hot (1.98 V, 105 C, low R and
+C). irisum_int1 and irisum_ota1 were simulated from their extracted layout
+(capacitance only) in every bench that holds them (dc, order3, wake, sleep,
+cte, offset, ota1_loop, and the model's block decks). Every other block was
+simulated from its hand-written schematic, and in the dc, order3 and sleep
+benches the wake-up logic ran in Icarus (see Using it).
+`signoff/irisum.toml` ended in SIGNOFF PASS, with 41 of 41 items of its
+spec check passed and 4 of 4 of its planted faults caught, and
+`signoff/irisum_int1.toml` in SIGNOFF PASS (DRC, LVS, extraction, charge_transfer at the three corners on the extraction, and its planted fault). The run's times are under Long
+runs.
+
+Rows of the specification, with ORDER low:
 
 | Row | Limit | Worst (corner) | Other corners | From |
 |---|---|---|---|---|
-| dc_mean_typical, 256-cycle mean error at -0.5 FS | at most 2% FS | 0% (tt) | | transistors, extracted core |
-| dc_mean, 256-cycle mean error at +0.8 FS | at most 2% FS | 0.47% (tt, ff_hot) | 0.31% ss_cold | transistors, extracted core |
-| charge_transfer, largest step at 55% CLK duty | at most 0.1% | 0.0055% (ss_cold) | 0.0021% tt, 0.00080% ff_hot | transistors, extracted core |
-| offset, input-referred, 30 mismatch samples | within 0.5 mV | -0.23 to +0.34 mV, 3 sigma about the mean (tt) | | transistors, extracted core |
-| sndr, -6 dBFS 500 Hz over 2 kHz | at least 74 dB | 77.2 dB (ss_cold) | 78.1 dB tt, 77.5 dB ff_hot | model, noise estimated from .noise |
-| model_agreement, model against transistors at +0.8 FS | at most 2 counts | 2 counts (ff_hot) | 0 tt, 0 ss_cold | model and transistors, extracted core |
-| active_power | at most 60 uW | 33.0 uW (tt) | 23.0 uW ss_cold, 49.7 uW ff_hot, at +0.8 FS | transistors, extracted core |
-| powerdown_current, from VDDA | at most 1 uA | 0.019 uA (ff_hot) | 0.007 to 0.009 uA | transistors, extracted core |
-| parked, integrator outputs from VCM asleep | at most 20 mV | 0.0045 mV (ss_cold) | | transistors, extracted core |
+| dc_mean_typical, 256-cycle mean error at -0.5 FS | at most 2% FS | 0.78% (tt) | the ideal loop's own error over the same 256 decisions is 0.78% too | transistors, extracted core |
+| dc_mean, 256-cycle mean error at +0.8 FS | at most 2% FS | 0.47% (tt) | 0.31% ss_cold and ff_hot | transistors, extracted core |
+| charge_transfer, largest step at 55% CLK duty | at most 0.1% | 0.0055% (ss_cold) | 0.0020% tt, 0.00078% ff_hot | transistors, extracted core |
+| offset, input-referred, 30 mismatch samples | within 0.5 mV | -0.32 to +0.37 mV, 3 sigma about the mean (tt) |  | transistors, extracted core |
+| sndr, -6 dBFS 500 Hz over 2 kHz | at least 74 dB | 78.4 dB (ff_hot) | 79.9 dB tt, 80.0 dB ss_cold | model, noise estimated from .noise |
+| model_agreement, model against transistors at +0.8 FS | at most 2 counts | 1 count (ss_cold) | 0 tt and ff_hot | model and transistors, extracted core |
+| active_power | at most 60 uW | 33.2 uW (tt, -0.5 FS) | 23.1 uW ss_cold, 33.1 uW tt and 50.0 uW ff_hot at +0.8 FS (dc bench) | transistors, extracted core |
+| powerdown_current, from VDDA | at most 1 uA | 0.028 uA (ff_hot) | 0.009 uA tt, 0.008 uA ss_cold | transistors, extracted core |
+| parked, integrator outputs from VCM asleep | at most 20 mV | 0.036 mV (ss_cold) | 0.025 mV tt, 0.024 mV ff_hot | transistors, extracted core |
 | enable_to_ready | at most 20 us | 15.58 us (ss_cold) | 15.58 us tt and ff_hot | transistors, extracted core |
-| ready_order, least margin | at least 0 us | 1.953 us (tt) | 1.953 us ss_cold and ff_hot | transistors, extracted core |
-| bias_startup, to 5% of final current | at most 6 us | 1.42 us (ss_cold) | 0.56 us at best | schematic |
-| bias_started, IB1 | at least 0.1 uA | 0.385 uA (ss_cold) | 0.690 uA at most | schematic |
-| ota1_dm_phase_margin | at least 60 deg | 80.6 deg (ss_cold) | up to 84.7 deg | extracted OTA1 |
-| ota1_cm_phase_margin | at least 45 deg | 95.0 deg (ff_hot) | up to 119.7 deg | extracted OTA1 |
-| ota2_dm_phase_margin | at least 60 deg | 83.4 deg (ff_hot) | up to 86.8 deg | schematic |
-| ota2_cm_phase_margin | at least 45 deg | 84.3 deg (ff_hot) | up to 87.2 deg | schematic |
-| logic_bench, wake-up testbench around the model, failures | 0 | 0 | | RTL and model |
-| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | | RTL |
-| logic_route, route DRC and antenna violations | 0 | 0 | | OpenROAD flow |
-| logic_setup_slack, worst of slow and fast, 5% derate | at least 0 ns | 28.06 ns (slow) | 29.31 ns fast | OpenROAD flow, routed |
-| logic_hold_slack, worst of slow and fast, 5% derate | at least 0 ns | 0.158 ns (fast) | 0.635 ns slow | OpenROAD flow, routed |
-| sndr_stretch | at least 80 dB | 77.2 dB (ss_cold) | stretch, missed (signoff/pending) | model |
-| powerdown_current_stretch | at most 0.2 uA | 0.019 uA (ff_hot) | stretch, met | transistors, extracted core |
+| ready_order, least margin | at least 0 us | 1.953 us (ss_cold) | 1.953 us tt and ff_hot | transistors, extracted core |
+| bias_startup, to 5% of final current | at most 6 us | 1.45 us (ss_cold) | 0.80 us tt, 0.60 us ff_hot | schematic |
+| bias_started, IB1 | at least 0.1 uA | 0.385 uA (ss_cold) | 0.499 uA tt, 0.690 uA ff_hot | schematic |
+| ota1_dm_phase_margin | at least 60 deg | 81.9 deg (ss_cold) | 85.6 deg tt, 86.1 deg ff_hot | extracted OTA1 |
+| ota1_cm_phase_margin | at least 45 deg | 97.4 deg (ff_hot) | 98.5 deg tt, 108.3 deg ss_cold | extracted OTA1 |
+| ota2_dm_phase_margin | at least 60 deg | 83.7 deg (ff_hot) | 83.9 deg tt, 85.8 deg ss_cold | schematic |
+| ota2_cm_phase_margin | at least 45 deg | 85.3 deg (tt) | 85.4 deg ff_hot, 86.0 deg ss_cold | schematic |
+| logic_bench, wake-up testbench around the model, failures | 0 | 0 |  | RTL and model |
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0 |  | RTL |
+| logic_route, route DRC and antenna violations | 0 | 0 |  | OpenROAD flow |
+| logic_setup_slack, worst of slow and fast, 5% derate | at least 0 ns | 28.02 ns |  | OpenROAD flow, routed |
+| logic_hold_slack, worst of slow and fast, 5% derate | at least 0 ns | 0.172 ns |  | OpenROAD flow, routed |
+| sndr_stretch | at least 80 dB | 78.4 dB (ff_hot) | stretch, missed (signoff/pending) | model |
+| powerdown_current_stretch | at most 0.2 uA | 0.028 uA (ff_hot) | stretch, met | transistors, extracted core |
+
+Rows of the project's own (`signoff/irisum.toml`), with ORDER high for the
+third-order loop:
+
+| Row | Limit | Worst (corner) | Other corners | From |
+|---|---|---|---|---|
+| order3_dc, 256-cycle mean error at +0.7 FS | at most 2% FS | 0.47% (tt, ff_hot) | 0.31% ss_cold | transistors, extracted core |
+| order3_agreement, model against transistors at +0.7 FS | at most 2 counts | 0 counts (every corner) | 217, 218 and 217 ones at tt, ss_cold and ff_hot | model and transistors, extracted core |
+| order3_x3_peak, x3's peak over the model's at +0.7 FS | 0.7 to 1.3 | 1.07 (ff_hot) | 1.00 tt, 1.04 ss_cold; x3 peaked at 0.572, 0.568 and 0.600 V | model and transistors, extracted core |
+| order3_sqnr, -6 dBFS 500 Hz, noise off | at least 95 dB | 99.9 dB (ss_cold) | 100.2 dB tt, 100.0 dB ff_hot | model |
+| order3_sndr, -6 dBFS 500 Hz | at least 74 dB | 79.5 dB (ff_hot) | 81.3 dB tt, 81.9 dB ss_cold | model, noise estimated from .noise |
+| order3_range, worst 256-cycle error over +-0.8 FS | at most 2% FS | 0.78% (ss_cold) | 0.63% tt and ff_hot | model |
+| order3_recovery, error after a 1.0 FS overload | at most 2% FS | 0% (every corner) |  | model |
+| order3_adder_weights, worst weight error | at most 5% | 0.75% (ff_hot) | 0.014% tt, 0.71% ss_cold | schematic |
+| order3_adder_settled, margin to comparator 2's clock | at least 0 ns | 5.5 ns (ff_hot) | 7.1 ns tt, 10.8 ns ss_cold | schematic |
+| order3_int3_gain, x3 step over x2 | 0.475 to 0.525 | 0.4999 (every corner) |  | schematic |
+
+Rows of the project's own on block benches, each at the corners where it
+matters:
+
+| Row | Limit | Worst (corner) | Other corners | From |
+|---|---|---|---|---|
+| comp_resolution, 1 mV decision | at most 50 ns | 6.28 ns (ss_cold) |  | schematic |
+| comp_decisions, wrong decisions of ten | 0 | 0 (ss_cold, ff_hot) |  | schematic |
+| clkgen_nonoverlap_p1_p2 and _p2_p1, 45% duty | 5 to 50 ns | 12.19 ns (ff_hot) | 12.23 ns the other edge at ff_hot, 28.0 ns both at ss_cold | schematic |
+| clkgen_lead_p1e and _p2e | at least 2 ns | 4.15 ns (ff_hot) | 4.16 ns the other at ff_hot, 9.5 ns both at ss_cold | schematic |
+| wake_logic_edges, kit-cell netlist against the edge table | 0 | 0 (ff_hot) |  | kit-cell netlist |
+| dsel_pulses_and_decisions | 0 | 0 (ss_cold, ff_hot) |  | schematic |
+| dsel_cmp2_delay, comparator 2's clock after the adder's | at least 2 ns | 5.88 ns (ff_hot) | 12.39 ns ss_cold | schematic |
 
 The model's noise is an estimate from .noise, because ngspice's devices are
-silent in transient (see The model below). The four planted faults were
-caught: tests/faults/bias_kick_polarity.patch by bias_started (0.000003 uA at ss_cold),
-tests/faults/int2_dac_cap_side_halved.patch by sndr (47.3 to 52.2 dB, the
-model's b2 read from the int2_gain deck falls to about 0.13),
-tests/faults/ready_in_settle.patch by logic_bench (137 failures), and
-tests/faults/int1_ci_unit_swapped.patch by lvs of `signoff/irisum_int1.toml`.
+silent in transient (see The model below). The four planted faults of
+`signoff/irisum.toml` were caught: tests/faults/bias_kick_polarity.patch by
+bias_started (3.1e-6 uA at ss_cold), tests/faults/int2_dac_cap_side_halved.patch
+by sndr (48.7 to 51.8 dB), tests/faults/ready_in_settle.patch by logic_bench
+(401 failures) and tests/faults/int3_bias_switch_swapped.patch by
+order3_sqnr (82.3 to 83.2 dB). tests/faults/int1_ci_unit_swapped.patch was caught by lvs of
+`signoff/irisum_int1.toml` (OUTP and OUTN shorted).
 
 Other figures of the same run: the cte bench reads a DC gain from VIN to x1
-of 0.2499 at every corner (Cs/Ci = 0.25). The dc bench reads DOUT 18.1 to
-18.2 ns after CLK rises at ff_hot and 41.5 to 41.8 ns at ss_cold, and the
-ideal loop's own error over the same 256 decisions is 0% at -0.5 FS and
-0.31% at +0.8 FS. The reference pins carry 0.25 uA each at tt, -0.5 FS,
-apart from the supplies. VDDA draws 18.2 uA and VDDD 0.07 uA at tt while
-converting. The sleep bench's worst case is CLK running from reset. The
-decimator routed with no violation, 48.10 ns of setup slack and 0.238 ns of
-hold slack (`make flow-sinc2` in the same run).
+of 0.2499 at every corner (Cs/Ci = 0.25). DOUT changed 45.2 to 48.4 ns
+after CLK rose at ss_cold with ORDER low and 56.7 to 59.8 ns with ORDER
+high, against the 150 ns that the receiver allows, and 19.5 to 20.7 ns at
+ff_hot with ORDER low (25.1 to 26.2 ns high), against at least 5 ns held.
+The ideal loop's own error over the same 256 decisions is 0.78% at -0.5 FS
+and 0.47% at +0.8 FS, which the transistors match at tt. At tt and -0.5 FS
+VDDA draws 18.4 uA and VDDD 0.042 uA, and the reference pins carry 0.35 uA
+each apart from the supplies. With ORDER high at +0.7 FS the whole circuit
+draws 39.6 uW at tt, 27.7 uW at ss_cold and 59.8 uW at ff_hot (the order3
+bench, transistors), within 0.2 uW of the 60 uW of the specification's
+row, which judges the second-order loop. The sleep bench's worst case is
+CLK running from reset. The decimator routed with no violation, 48.10 ns of
+setup slack and 0.238 ns of hold slack (`make flow-sinc2` in the same
+run).
 
 ### Drawn core
 
@@ -111,13 +148,13 @@ irisum_int1 is one Magic cell of 192.4 x 223.6 um (43,018 um2) with
 irisum_ota1 (147.3 x 51.7 um, 7,622 um2) inside it. The capacitor array of
 52 units and its dummy ring is placed in point-symmetric pairs about its
 centre, and side N of the switch column is drawn as the mirror image of
-side P. The figures come from the same run of `signoff/irisum_int1.toml`.
+side P. The figures come from the same CI run (commit 72fe69c) of `signoff/irisum_int1.toml`.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation in either cell |
 | LVS | irisum_int1 151 devices and 22 ports, irisum_ota1 57 devices and 14 ports, matched |
-| charge_transfer on the extraction | 0.0055% at ss_cold, 0.0021% tt, 0.00078% ff_hot |
+| charge_transfer on the extraction | 0.0055% at ss_cold, 0.0021% tt, 0.00080% ff_hot |
 | Capacitance on G, side P and N | 62.4 and 62.8 fF in all, of which 23.7 fF is the Ch units' own plate parasitics, so 38.7 and 39.1 fF of wiring against 40 fF |
 | Capacitance on S, side P and N | 114.4 and 105.8 fF in all, about 52 and 43 fF of wiring against 60 fF |
 | Planted layout fault (tests/faults/int1_ci_unit_swapped.patch) | caught by lvs |
@@ -222,15 +259,15 @@ bench has since replaced. In that run q1 held 93.8 uV a side of charge noise
 at S and 169 uV of OTA1's noise at G at tt, which gave 416 of the 436 uV
 with a lasting step of 1.74 times each sample of OTA1's noise.
 
-The model_sndr and model_order3 benches were run alone at each corner with
-`signoff sim signoff/irisum.toml BENCH --corner CORNER` on the cells,
-decks and model of commit 6cff97d, with the first integrator and OTA1 from
-their extraction and every other block from its schematic. They read the
-figures below, which the next CI run will replace. The parameters that both benches read agree.
+The two tables below are the model_sndr and model_order3 benches of the
+clean-clone CI run of commit 72fe69c (see Results), with the first
+integrator and OTA1 from their extraction and every other block from its
+schematic. The parameters that both benches read agree. tie is the sign of
+vosc, the side to which comparator 1 decides an exactly balanced input.
 
 | Corner | a1 | e1 | vos1 (uV) | l1 | l2 | c2 | b2 | tie | q1 (uV rms) | q2 (uV rms) | SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.24990 | -2.0e-5 | 14.5 | 4.5e-9 | 1.57e-4 | 0.4999 | 0.2496 | -1 | 342 | 462 | 79.92 |
+| tt | 0.24990 | -2.0e-5 | 14.5 | 4.5e-9 | 1.57e-4 | 0.4999 | 0.2496 | +1 | 342 | 462 | 79.92 |
 | ss_cold | 0.24990 | -6.4e-5 | 149.7 | 5.4e-9 | 1.70e-4 | 0.4998 | 0.2513 | -1 | 323 | 393 | 80.05 |
 | ff_hot | 0.24989 | -6.4e-6 | 22.5 | 4.9e-9 | 1.60e-4 | 0.4999 | 0.2479 | -1 | 425 | 564 | 78.37 |
 
@@ -265,8 +302,9 @@ testbench on the model's bitstream (ideal parameters): every word of a
 -6 dBFS 500 Hz tone against `scripts/irisum_sinc2.py` bit for bit, a DC
 stream's words against the mean of the bits each covers, all-ones and
 all-zeros streams past the first integrator's wrap, and a reset test that
-fails on any unknown output. On the model's tt bitstream of the CI run the words
-read 70.1 dB SNDR against 78.1 dB for the bitstream, because a sinc-squared filter
+fails on any unknown output. On the model's tt bitstream of the CI run of
+commit 72fe69c (model_sndr) the words read 69.6 dB SNDR against 79.9 dB for
+the bitstream (`python3 scripts/irisum_sinc2.py sndr`), because a sinc-squared filter
 after a second-order loop lets aliased quantization noise through, and the
 2 kHz band edge droops 7.84 dB (0.45 dB at 500 Hz). The words suit telemetry
 readings, and a finer filter can follow in the processor.
@@ -281,7 +319,7 @@ of the decimator.
 
 | Design | Cells | Die | Violations | Setup slack, slow / fast | Hold slack, slow / fast | Flow time |
 |---|---|---|---|---|---|---|
-| irisum_wake | 36 (8 flops) | 60 x 60 um | 0 | 28.06 / 29.31 ns | 0.635 / 0.158 ns | 1.1 min (wake_flow) |
+| irisum_wake | 44 (11 flops) | 60 x 60 um | 0 | 28.02 / 29.29 ns | 0.673 / 0.172 ns | 1.3 min (wake_flow) |
 | irisum_sinc2 | 619 (88 flops) | 124.7 x 124.7 um | 0 | 48.10 / 49.24 ns | 0.878 / 0.238 ns | 2.5 min |
 
 The worst setup slack of both is on the 50 ns bound of the asynchronous
@@ -407,37 +445,62 @@ the datasheet's plots from the typical corner of the last `make signoff`.
 
 ## Long runs
 
-The whole-circuit dc run is the longest. The times below are the wall times
-of each run in the clean-clone CI run above (commit e5211f7), with
-`signoff run` keeping the eight cores busy, so one run had about one core.
-The whole of `bash .ci/run` took 75 minutes (4492 s), of which the spec
-group of `signoff/irisum.toml` took 59 minutes and its faults 6 minutes.
+The whole-circuit dc and order3 runs are the longest. The table gives each
+item of the clean-clone CI run above (commit 72fe69c) on 8 cores: the wall
+time of one run, from its folder's file times, with up to eight runs sharing
+the machine; the CPU time of the whole-circuit transient of one run, from
+ngspice's `rusage all`; and the sum of the runs' wall times, each run having
+had about one core. `bash .ci/run` printed its own total: "CPU time of the
+checks: 474.3 core-minutes (user and system), wall time 104.5 minutes". The
+targets are those of Irisum architecture, section CPU budget of CI.
 
-| Bench | Runs in `signoff run` | Time of one run | Target of Irisum architecture (CPU budget of CI) |
-|---|---|---|---|
-| dc | 4 (tt twice, ss_cold, ff_hot) | 36.5 to 41.9 min | 10 min |
-| model_dc | 3 | 38.7 to 43.6 min (parameter decks about 3 min, then the dc deck) | 12 min |
-| model_sndr | 3 | 2.7 to 3.3 min | 3 min |
-| wake | 3 | 6.2 to 7.2 min | 4 min |
-| sleep | 3 (three copies each) | 7.9 to 8.6 min | 4 min |
-| offset | 30 (tt, mismatch) | 0.8 to 1.3 min | 1 min |
-| cte | 3 in each configuration | 6.5 to 6.9 min | 4.4 min |
-| startup, ota1_loop, ota2_loop, wake_rtl | 3, 3, 3, 1 | under 15 s | |
-| wake_flow | 1 | 1.1 min | |
-| `make flow-sinc2`, before `signoff run` | 1 | 2.5 min | |
-| irisum_int1.toml: layout, DRC, LVS, extraction | 1 | under 1 min | 5 min |
-| faults | 3 in irisum.toml (model_sndr at three corners for the model fault), 1 in irisum_int1.toml | 6 min and 4 s | 12 core-minutes |
+| Item | Runs | Wall time of one run | CPU of one run | Sum of wall times, min | Target, each (core-minutes in all) |
+|---|---|---|---|---|---|
+| dc, whole circuit and model, ORDER low | 4 (tt twice, ss_cold, ff_hot) | 38.3 to 41.7 min | 38.2 to 41.6 min | 159 | 25 (100) |
+| order3, whole circuit and model, ORDER high | 3 | 50.3 to 53.8 min | 50.2 to 53.7 min | 156 | 25 (75) |
+| model_sndr, model_order3 | 3 each | 2.8 to 3.1 and 4.4 to 5.3 min | | 23 | 3 (18) |
+| offset | 30 (tt, mismatch) | 0.5 to 1.9 min | | 21 | 1 (30) |
+| wake, sleep | 3 each | 6.5 to 8.4 and 6.0 to 6.1 min | | 40 | 4 (24) |
+| cte, in `signoff/irisum.toml` | 3 | 7.6 to 8.3 min | | 24 | 4.4 (26 for both configurations) |
+| startup, ota1_loop, ota2_loop, int3, sum, comp, clkgen, dsel, wake_logic, wake_rtl, wake_flow | 24 | under 2 min each | | 14 | (15) |
+| Faults of `signoff/irisum.toml`, after the spec group | 4 faults: startup, model_sndr and model_order3 at three corners, wake_rtl | | | 18.3 of wall for the group | (20) |
+| `signoff/irisum_int1.toml`: layout, DRC, LVS, extraction, cte at three corners, its fault | 1, then 3 cte runs | cte 7.7 min | | about 8 of wall for the configuration | 5 (and cte above) |
+| Before `signoff run`: Python packages, netlist check, cosim, layout, tests, RTL benches, decimator flow | 1 | | | about 3 of wall | |
 
-Measured alone on one core, a dc run takes 26.5 minutes at ss_cold on the
-extracted core, and wake 4.1 to 4.5 minutes a corner. The dc run misses its
-10 minutes by a factor of 2.7. No faster solver setting passes the rule of an
-equal 256-bit stream, which today's deck itself fails, because the first
-decision after the release sees almost no input (doc/failures.md,
-Whole-circuit run too slow). This stands in signoff/pending as cpu_budget.
+The spec group of `signoff/irisum.toml` took 75.8 minutes (4546 s). signoff
+starts the order3 runs after the first wave of the locked rows, about 21
+minutes in, so at 50 to 54 minutes each they set the group's end; its
+faults then took 18.3 minutes and `signoff/irisum_int1.toml` about 8. The
+whole run misses the target of 90 minutes of wall time and 330
+core-minutes, and the aim of 240, and each dc and order3 run misses its 30
+minutes of one core. On a 2-core machine 474 core-minutes take about four
+hours, so CI could not finish within its cut there. This stands in
+signoff/pending as cpu_budget. The wall times are upper bounds of what an
+idle 8-core machine gives: for 11 minutes in the middle of the order3 runs
+seven reference runs of the acceptance rule shared the machine at the
+lowest priority before they were stopped, and vmstat, read at a few
+moments, showed 0% of the time taken by the virtual machine's host with
+eight runs busy at 23:02 UTC and 24 to 47% during the faults and while the
+reference runs shared it.
+
+With the wake-up logic in the solver and trtol 1 (the clean-clone CI run of
+commit 3ea4493), each dc run took 61 to 68 minutes of one core, each order3
+run 65 to 73, and CI 136 minutes and about 635 core-minutes. The logic in
+Icarus, trtol 3 and the time points forced through each comparator
+decision (doc/failures.md, Whole-circuit runs with the wake-up logic in
+Icarus, and x3's peak in the long decks) brought the dc runs to 38 to 42
+minutes and the order3 runs to 50 to 54.
 
 ## Open items
 
 `signoff/pending` lists what is not met or not built, and CI prints it:
-the stretch SNDR of 80 dB (the model reads 77.2 to 78.1 dB, limited by
-OTA1's sampled noise), the third-order loop, which is not built, and the
-CPU budget of CI above.
+
+- sndr_stretch: the stretch SNDR of 80 dB. The model reads 78.4 dB at
+  ff_hot (79.9 dB tt, 80.0 dB ss_cold), limited by OTA1's noise sampled at
+  G in both phases. The row is printed and gates nothing.
+- cpu_budget: the aim of 240 core-minutes for CI and of 30 minutes of one
+  core for a dc or order3 run (Long runs).
+- acceptance_rule: `make bitstream-check` has not completed. No reference
+  run at reltol 1e-4 has finished, so the whole-circuit decks' setting has
+  not been compared with one (doc/failures.md, Acceptance rule of the
+  whole-circuit setting not completed). @@READYEDGES@@

@@ -32,16 +32,16 @@ With ENABLE low, no OTA, comparator or bias branch draws current, the clock phas
 
 ### Timing
 
-The comparator decides at the start of phase 1, so DOUT changes shortly after each rising CLK edge and holds until just after the next one. ENABLE to READY and bias start-up are rows of the specification, and the DOUT window is the receiver timing that Irisum architecture (Pins) sets. The measured figures come from the sign-off run of commit d1c1904 (`bash .ci/run` in a clean clone, which runs `signoff run`), in which the first integrator and its OTA were simulated from their extracted layout.
+The comparator decides at the start of phase 1, so DOUT changes shortly after each rising CLK edge and holds until just after the next one. ENABLE to READY and bias start-up are rows of the specification, and the DOUT window is the receiver timing that Irisum architecture (Pins) sets. The measured figures come from the clean-clone CI run of commit 72fe69c (`bash .ci/run`, which runs `signoff run`), in which the first integrator and its OTA were simulated from their extracted layout.
 
 | Parameter | Limit | Measured | Bench |
 |---|---|---|---|
 | CLK frequency | 512 kHz | | |
 | CLK duty | 45 to 55% | | |
-| DOUT valid after a rising CLK edge | at most 150 ns (ss_cold) | 41.5 to 41.8 ns at ss_cold | dc |
-| DOUT held after the next rising CLK edge | at least 5 ns (ff_hot) | 18.1 to 18.2 ns at ff_hot | dc |
+| DOUT valid after a rising CLK edge | at most 150 ns (ss_cold) | 45.2 to 48.4 ns at ss_cold with ORDER low, 56.7 to 59.8 ns with ORDER high | dc, order3 |
+| DOUT held after the next rising CLK edge | at least 5 ns (ff_hot) | 19.5 to 20.7 ns at ff_hot with ORDER low, 25.1 to 26.2 ns with ORDER high | dc, order3 |
 | ENABLE to READY | at most 20 us | 15.58 us at tt, ss_cold and ff_hot | wake |
-| Bias start-up, to 5% of final current | at most 6 us | 1.42 us at ss_cold (schematic) | startup |
+| Bias start-up, to 5% of final current | at most 6 us | 1.45 us at ss_cold (schematic) | startup |
 | RESET while the supplies ramp | high | | wake (supply ramp case) |
 
 READY rises on the eighth rising CLK edge after ENABLE rises. The bias starts as soon as ENABLE rises with RESET low. ENABLE passes a two-flop synchronizer, the clock phases start after edge 5, and the integrators are held at VCM until int_rst falls at edge 7, one clock period before READY. ENABLE falling or RESET rising returns the macro to sleep at once, with READY falling first.
@@ -100,15 +100,16 @@ The ORDER pin selects the loop. The wake-up logic captures ORDER while the macro
 
 Each state of the third-order loop swings less than in the second-order loop, because with the input fed forward the first integrator sees only shaped quantization noise. In the model's DC sweep x3 reaches its clip at every corner, and every DC input of the range still converts (row order3_range, worst window error 0.63 to 0.78% FS in the model_order3 runs named below).
 
-The table below gives each mode at each corner. The SNDR figures come from the model with noise estimated from .noise, because ngspice's devices are silent in transient. They were read from `signoff sim signoff/irisum.toml model_sndr --corner C` and `signoff sim signoff/irisum.toml model_order3 --corner C` on the cells, decks and model of commit 6cff97d, with the first integrator and OTA1 from their extracted layout and every other block from its schematic, and the next CI run will replace them. The second-order power comes from the dc bench of the CI run of commit e5211f7, before the third-order blocks were placed in the top. The third-order power is the order3 bench's power_uw (whole circuit, transistors, +0.7 FS), which no run has recorded yet.
+The table below gives each mode at each corner, from the clean-clone CI run of commit 72fe69c (`bash .ci/run`). The SNDR figures come from the model with noise estimated from .noise, because ngspice's devices are silent in transient, on parameters from block decks at the corner with the first integrator and OTA1 from their extracted layout. The power figures come from the whole circuit on transistors: the dc bench with ORDER low and the order3 bench with ORDER high (power_uw, VDDA and VDDD together).
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
+| Input range, both orders | -0.8 to +0.8 FS | -0.8 to +0.8 FS | -0.8 to +0.8 FS | rows dc_mean and order3_range |
 | SNDR, second order | 79.9 dB | 80.0 dB | 78.4 dB | model_sndr, model with noise estimated from .noise |
 | SNDR, third order | 81.3 dB | 81.9 dB | 79.5 dB | model_order3, model with noise estimated from .noise |
 | SQNR, third order | 100.2 dB | 99.9 dB | 100.0 dB | model_order3, model without noise |
-| Active power, second order | 33.0 uW at -0.5 FS | 23.0 uW at +0.8 FS | 49.7 uW at +0.8 FS | dc bench of the CI run of commit e5211f7, transistors |
-| Active power, third order | not recorded yet | not recorded yet | not recorded yet | from the order3 bench of the CI run (power_uw at +0.7 FS), transistors |
+| Active power, second order | 33.2 uW at -0.5 FS, 33.1 uW at +0.8 FS | 23.1 uW at +0.8 FS | 50.0 uW at +0.8 FS | dc bench, transistors, extracted core |
+| Active power, third order, +0.7 FS | 39.6 uW | 27.7 uW | 59.8 uW | order3 bench, transistors, extracted core |
 
 The third order gains 1.2 to 1.9 dB of SNDR over the second order at each corner, because thermal noise, not quantization noise, sets both (Noise in the third order).
 
@@ -116,9 +117,28 @@ The third order gains 1.2 to 1.9 dB of SNDR over the second order at each corner
 
 Thermal noise stays the first integrator's. Its sampled kT/C noise and OTA1's noise reach the output unshaped in both loops, while the noise of the second and third integrators, the adder and comparator 2 is shaped by the loop. The third order lowers only the quantization noise (100.0 dB SQNR on the ideal loop against 85.4 dB for the second-order loop, Irisum architecture, section Third-order loop), so its SNDR sits at the same thermal floor. The model's q1 is the same in both loops at a corner, its q2 takes c1 in place of c2, and its q3 takes INT3 as INT2's circuit on its own OTA2. The 80 dB stretch row is judged on the second-order loop.
 
+The noise budget of both orders, as the model takes it at each corner: q1, q2 and q3 are the rms noise that each sample adds to x1, x2 and x3, from the .noise decks of The model (README), in the CI run of commit 72fe69c.
+
+| Corner | q1, both orders | q2, second order | q2 and q3, third order | SNDR, second / third order |
+|---|---|---|---|---|
+| tt | 342 uV | 462 uV | 462 and 462 uV | 79.9 / 81.3 dB |
+| ss_cold | 323 uV | 393 uV | 393 and 393 uV | 80.0 / 81.9 dB |
+| ff_hot | 425 uV | 564 uV | 564 and 564 uV | 78.4 / 79.5 dB |
+
+q1 is the first integrator's: at tt 224.8 uV of the phase-1 network (both sides, of which 123.8 uV is kT/C) and 180.7 uV of OTA1's noise at G, which leaves a lasting step of 1.43 times itself. It reaches the output unshaped in both orders and sets the floor. q2 and q3 are shaped by the loop, so the third order's extra integrator adds no floor of its own.
+
 ### Power in the third order
 
-With ORDER high, OTA3 adds 3 uA and comparator 2 about 0.1 uA, about 6 uW at tt (Irisum architecture, section Third-order loop), so the budget is about 39 uW against the 60 uW row. The adder carries only switched charge. With ORDER low, the third integrator, OTA3 and comparator 2 are unbiased and parked, and in sleep every one of them is off, so the sleep rows hold for both values of ORDER.
+With ORDER high, OTA3 adds 3 uA and comparator 2 about 0.1 uA, about 6 uW at tt (Irisum architecture, section Third-order loop), so the budget is about 39 uW against the 60 uW row. The whole circuit measured as below in the CI run of commit 72fe69c (dc bench at +0.8 FS with ORDER low, order3 bench at +0.7 FS with ORDER high, transistors with the extracted core):
+
+| Corner | Supply | ORDER low: VDDA, VDDD, power | ORDER high: VDDA, VDDD, power | Added by the third order |
+|---|---|---|---|---|
+| tt | 1.8 V | 18.3 uA, 0.037 uA, 33.1 uW | 22.0 uA, 0.037 uA, 39.6 uW | 3.6 uA, 6.5 uW |
+| ss_cold | 1.62 V | 14.2 uA, 0.032 uA, 23.1 uW | 17.0 uA, 0.032 uA, 27.7 uW | 2.8 uA, 4.5 uW |
+| ff_hot | 1.98 V | 25.2 uA, 0.055 uA, 50.0 uW | 30.2 uA, 0.055 uA, 59.8 uW | 5.0 uA, 9.9 uW |
+
+At ff_hot the third-order loop draws 59.8 uW, 0.2 uW inside the 60 uW of the specification's row, which judges the second-order loop (active_power, at most 60 uW). The reference pins carry 0.16 to 0.22 uA each in both orders at +0.7 and +0.8 FS apart from the supplies.
+ The adder carries only switched charge. With ORDER low, the third integrator, OTA3 and comparator 2 are unbiased and parked, and in sleep every one of them is off, so the sleep rows hold for both values of ORDER.
 
 ### Rows of the third-order loop
 
@@ -307,30 +327,34 @@ The reference pins carry switched charge apart from the supplies, 0.25 uA each a
 
 ## Results
 
-The table gives every row of the specification with its worst corner. The figures come from the clean-clone CI run of commit e5211f7 (`bash .ci/run`, which runs `signoff run` on both configurations). Transistor figures are simulations of the whole circuit or a block with the first integrator and OTA1 from their extracted layout and every other block from its schematic. Model figures come from the real-number model with parameters from block decks at the same corner, and its noise is an estimate from .noise, because ngspice's devices are silent in transient.
+The table gives every row of the specification with its worst corner, and the third-order rows follow under Loop orders. The figures come from the clean-clone CI run of commit 72fe69c (`bash .ci/run`, which runs `signoff run` on both configurations). Transistor figures are simulations of the whole circuit or a block with the first integrator and OTA1 from their extracted layout and every other block from its schematic, with the wake-up logic in Icarus in the dc, order3 and sleep benches. Model figures come from the real-number model with parameters from block decks at the same corner, and its noise is an estimate from .noise, because ngspice's devices are silent in transient.
 
 | Row of the specification | Limit | Worst (corner) | Other corners | From |
 |---|---|---|---|---|
-| Bitstream mean over 256 cycles, -0.5 FS, error (typical) | at most 2% FS | 0% (tt) | | transistors |
-| Bitstream mean over 256 cycles, +0.8 FS, error | at most 2% FS | 0.47% (tt, ff_hot) | 0.31% ss_cold | transistors |
-| Charge-transfer error after a full-scale step | at most 0.1% | 0.0055% (ss_cold) | 0.0021% tt, 0.0008% ff_hot | transistors, extracted core |
-| Input-referred offset, 3 sigma of 30 mismatch samples | within 0.5 mV | -0.23 to +0.34 mV (tt) | | transistors, schematic mismatch on the extracted core |
-| SNDR, -6 dBFS 500 Hz tone, 2 kHz band | at least 74 dB | 77.2 dB (ss_cold) | 78.1 dB tt, 77.5 dB ff_hot | model, noise estimated from .noise |
-| SNDR, stretch | at least 80 dB | 77.2 dB (ss_cold) | missed | model |
-| Model against transistors, 256-cycle mean at +0.8 FS | at most 2 counts | 2 counts (ff_hot) | 0 tt, 0 ss_cold | model and transistors |
-| Active power while converting | at most 60 uW | 33.0 uW (tt, -0.5 FS) | 23.0 uW ss_cold, 49.7 uW ff_hot (+0.8 FS) | transistors |
-| Power-down current from VDDA | at most 1 uA | 0.019 uA (ff_hot) | 0.007 uA ss_cold | transistors |
-| Power-down current, stretch | at most 0.2 uA | 0.019 uA (ff_hot) | met | transistors |
-| Integrators parked at VCM while asleep | at most 20 mV | 0.0045 mV (ss_cold) | | transistors |
-| ENABLE to READY | at most 20 us | 15.58 us (ss_cold) | 15.58 us tt, ff_hot | transistors |
-| READY after reset release and bias settling, margin | at least 0 | 1.953 us (tt) | 1.953 us | transistors |
-| Bias start-up to 5% | at most 6 us | 1.42 us (ss_cold) | | schematic |
-| Bias current after start-up | at least 0.1 uA | 0.385 uA (ss_cold) | | schematic |
-| OTA1 differential and common-mode phase margin | at least 60 and 45 deg | 80.6 deg (ss_cold) and 95.0 deg (ff_hot) | | extracted OTA1 |
-| OTA2 differential and common-mode phase margin | at least 60 and 45 deg | 83.4 and 84.3 deg (ff_hot) | | schematic |
-| Wake-up logic bench around the model, reset test | 0 failures, 0 unknown outputs | 0 and 0 | | RTL with the model |
-| Wake-up logic routed, violations | 0 | 0 | | OpenROAD flow |
-| Wake-up logic setup and hold slack, slow and fast, 5% derate | at least 0 ns | 28.06 ns setup, 0.158 ns hold | | OpenROAD flow, routed |
+| dc_mean_typical, 256-cycle mean error at -0.5 FS | at most 2% FS | 0.78% (tt) | the ideal loop's own error over the same 256 decisions is 0.78% too | transistors, extracted core |
+| dc_mean, 256-cycle mean error at +0.8 FS | at most 2% FS | 0.47% (tt) | 0.31% ss_cold and ff_hot | transistors, extracted core |
+| charge_transfer, largest step at 55% CLK duty | at most 0.1% | 0.0055% (ss_cold) | 0.0020% tt, 0.00078% ff_hot | transistors, extracted core |
+| offset, input-referred, 30 mismatch samples | within 0.5 mV | -0.32 to +0.37 mV, 3 sigma about the mean (tt) |  | transistors, extracted core |
+| sndr, -6 dBFS 500 Hz over 2 kHz | at least 74 dB | 78.4 dB (ff_hot) | 79.9 dB tt, 80.0 dB ss_cold | model, noise estimated from .noise |
+| model_agreement, model against transistors at +0.8 FS | at most 2 counts | 1 count (ss_cold) | 0 tt and ff_hot | model and transistors, extracted core |
+| active_power | at most 60 uW | 33.2 uW (tt, -0.5 FS) | 23.1 uW ss_cold, 33.1 uW tt and 50.0 uW ff_hot at +0.8 FS (dc bench) | transistors, extracted core |
+| powerdown_current, from VDDA | at most 1 uA | 0.028 uA (ff_hot) | 0.009 uA tt, 0.008 uA ss_cold | transistors, extracted core |
+| parked, integrator outputs from VCM asleep | at most 20 mV | 0.036 mV (ss_cold) | 0.025 mV tt, 0.024 mV ff_hot | transistors, extracted core |
+| enable_to_ready | at most 20 us | 15.58 us (ss_cold) | 15.58 us tt and ff_hot | transistors, extracted core |
+| ready_order, least margin | at least 0 us | 1.953 us (ss_cold) | 1.953 us tt and ff_hot | transistors, extracted core |
+| bias_startup, to 5% of final current | at most 6 us | 1.45 us (ss_cold) | 0.80 us tt, 0.60 us ff_hot | schematic |
+| bias_started, IB1 | at least 0.1 uA | 0.385 uA (ss_cold) | 0.499 uA tt, 0.690 uA ff_hot | schematic |
+| ota1_dm_phase_margin | at least 60 deg | 81.9 deg (ss_cold) | 85.6 deg tt, 86.1 deg ff_hot | extracted OTA1 |
+| ota1_cm_phase_margin | at least 45 deg | 97.4 deg (ff_hot) | 98.5 deg tt, 108.3 deg ss_cold | extracted OTA1 |
+| ota2_dm_phase_margin | at least 60 deg | 83.7 deg (ff_hot) | 83.9 deg tt, 85.8 deg ss_cold | schematic |
+| ota2_cm_phase_margin | at least 45 deg | 85.3 deg (tt) | 85.4 deg ff_hot, 86.0 deg ss_cold | schematic |
+| logic_bench, wake-up testbench around the model, failures | 0 | 0 |  | RTL and model |
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0 |  | RTL |
+| logic_route, route DRC and antenna violations | 0 | 0 |  | OpenROAD flow |
+| logic_setup_slack, worst of slow and fast, 5% derate | at least 0 ns | 28.02 ns |  | OpenROAD flow, routed |
+| logic_hold_slack, worst of slow and fast, 5% derate | at least 0 ns | 0.172 ns |  | OpenROAD flow, routed |
+| sndr_stretch | at least 80 dB | 78.4 dB (ff_hot) | stretch, missed (signoff/pending) | model |
+| powerdown_current_stretch | at most 0.2 uA | 0.028 uA (ff_hot) | stretch, met | transistors, extracted core |
 
 "Transistors" means the whole circuit or a block with the first integrator and OTA1 from their extracted layout and the other blocks from their schematics.
 
@@ -356,11 +380,11 @@ The sinc-squared decimator by 128 (`rtl/irisum_sinc2.sv`) turns the bitstream in
 
 | Figure | Bitstream | Words | Source |
 |---|---|---|---|
-| SNDR, -6 dBFS 500 Hz, 2 kHz band, tt | 78.1 dB | 70.1 dB | model_sndr bitstream of the CI run at tt, words from `scripts/irisum_sinc2.py` |
-| SNDR, the same at ss_cold | 77.2 dB | 70.8 dB | the same at ss_cold |
-| SNDR, the same at ff_hot | 77.5 dB | 69.9 dB | the same at ff_hot |
+| SNDR, -6 dBFS 500 Hz, 2 kHz band, tt | 79.9 dB | 69.6 dB | model_sndr bitstream of the CI run of commit 72fe69c at tt, words from `scripts/irisum_sinc2.py sndr` |
+| SNDR, the same at ss_cold | 80.0 dB | 69.9 dB | the same at ss_cold |
+| SNDR, the same at ff_hot | 78.4 dB | 70.0 dB | the same at ff_hot |
 | SNDR, ideal loop | 85.4 dB | 70.1 dB | model with ideal parameters |
 | Droop at 500 Hz | | 0.45 dB | calculation of the filter's response |
 | Droop at 2 kHz | | 7.84 dB | calculation of the filter's response |
 
-The words lose about 8 dB against the bitstream, because a sinc-squared filter after a second-order loop lets the shaped quantization noise alias into the band. They serve telemetry readings as they are. For the full 74 dB, take the bitstream into a sharper filter in the processor. The decimator was routed by the kit's OpenROAD flow at the slow and fast corners with a 5% derate (no violation, 48.10 ns setup and 0.238 ns hold slack, `make flow-sinc2` in the same CI run).
+The words lose 8 to 10 dB against the bitstream, because a sinc-squared filter after a second-order loop lets the shaped quantization noise alias into the band. They serve telemetry readings as they are. For the full 74 dB, take the bitstream into a sharper filter in the processor. The decimator was routed by the kit's OpenROAD flow at the slow and fast corners with a 5% derate (no violation, 48.10 ns setup and 0.238 ns hold slack, `make flow-sinc2` in the same CI run).
