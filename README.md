@@ -136,8 +136,8 @@ and 0.47% at +0.8 FS, which the transistors match at tt. At tt and -0.5 FS
 VDDA draws 18.4 uA and VDDD 0.042 uA, and the reference pins carry 0.35 uA
 each apart from the supplies. With ORDER high at +0.7 FS the whole circuit
 draws 39.6 uW at tt, 27.7 uW at ss_cold and 59.8 uW at ff_hot (the order3
-bench, transistors), within 0.2 uW of the 60 uW of the specification's
-row, which judges the second-order loop. The sleep bench's worst case is
+bench, transistors), 0.2 uW inside the 60 uW of the specification's
+active_power row, which is judged at tt with ORDER low. The sleep bench's worst case is
 CLK running from reset. The decimator routed with no violation, 48.10 ns of
 setup slack and 0.238 ns of hold slack (`make flow-sinc2` in the same
 run).
@@ -503,4 +503,6 @@ minutes and the order3 runs to 50 to 54.
 - acceptance_rule: `make bitstream-check` has not completed. No reference
   run at reltol 1e-4 has finished, so the whole-circuit decks' setting has
   not been compared with one (doc/failures.md, Acceptance rule of the
-  whole-circuit setting not completed). @@READYEDGES@@
+  whole-circuit setting not completed).
+  `make ready-edges` on the decks of commit 72fe69c read READY at edge 8
+  in all 63 runs (21 inputs over +-0.8 FS at three corners).

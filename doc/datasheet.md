@@ -137,7 +137,7 @@ With ORDER high, OTA3 adds 3 uA and comparator 2 about 0.1 uA, about 6 uW at tt 
 | ss_cold | 1.62 V | 14.2 uA, 0.032 uA, 23.1 uW | 17.0 uA, 0.032 uA, 27.7 uW | 2.8 uA, 4.5 uW |
 | ff_hot | 1.98 V | 25.2 uA, 0.055 uA, 50.0 uW | 30.2 uA, 0.055 uA, 59.8 uW | 5.0 uA, 9.9 uW |
 
-At ff_hot the third-order loop draws 59.8 uW, 0.2 uW inside the 60 uW of the specification's row, which judges the second-order loop (active_power, at most 60 uW). The reference pins carry 0.16 to 0.22 uA each in both orders at +0.7 and +0.8 FS apart from the supplies.
+At ff_hot the third-order loop draws 59.8 uW, 0.2 uW inside the 60 uW of the specification's active_power row, which is judged at tt with ORDER low (33.2 uW). This is the least margin of any mode and corner. The reference pins carry 0.16 to 0.22 uA each in both orders at +0.7 and +0.8 FS apart from the supplies.
  The adder carries only switched charge. With ORDER low, the third integrator, OTA3 and comparator 2 are unbiased and parked, and in sleep every one of them is off, so the sleep rows hold for both values of ORDER.
 
 ### Rows of the third-order loop
