@@ -100,11 +100,11 @@ With 32 teeth of 0.1 ns from the clock's crossing, comparator 2 took no decision
 
 ### Profile of a whole dc run with the logic in Icarus
 
-The dc run at ss_cold and +0.8 FS in the CI run of commit 72fe69c (ngspice `rusage all`, 266 cycles, trtol 3, the fine teeth): 5661 equations against 7278 with the kit cells in the solver, 210,123 accepted and 24,421 rejected time points (790 and 92 a cycle), 863,136 Newton iterations (3.7 a point), and 2499 s of analysis time, of which 1620 s (65%) went to loading the devices, 274 s to factoring and 90 s to the truncation check. The dc runs took 38.2 to 41.6 minutes of one core and the order3 runs 50.2 to 53.7, against 61 to 73 minutes with the logic in the solver at trtol 1, and against the target of 30. Each rising comparator clock adds 40 breakpoints, and both comparator clocks run in both orders (comparator 2 is only disabled with ORDER low), so the teeth give at least 80 of the 790 accepted points a cycle. Why the order3 runs take a quarter longer than the dc runs was not separated.
+The dc run at ss_cold and +0.8 FS in the CI run of commit 72fe69c (ngspice `rusage all`, 266 cycles, trtol 3, the fine teeth): 5661 equations against 7278 with the kit cells in the solver, 210,123 accepted and 24,421 rejected time points (790 and 92 a cycle), 863,136 Newton iterations (3.7 a point), and 2499 s of analysis time, of which 1620 s (65%) went to loading the devices, 274 s to factoring and 90 s to the truncation check. The dc runs took 38.2 to 41.6 minutes of one core and the order3 runs 50.2 to 53.7, against 61 to 73 minutes with the logic in the solver at trtol 1, and against the target of 30. Each rising comparator clock adds 40 breakpoints, and both comparator clocks run in both orders (comparator 2 is only disabled with ORDER low), so the teeth give at least 80 of the 790 accepted points a cycle. At tt the order3 run took 7% more Newton iterations than the dc run at +0.8 FS (899,311 against 838,900) and 28% more device load time an iteration (2.30 against 1.79 ms), with the third integrator, the adder and comparator 2 working; which devices add that load time was not separated.
 
 ### Acceptance rule of the whole-circuit setting not completed
 
-`make bitstream-check` runs the fast dc and order3 decks at tt and ss_cold (+0.8 and -0.5 FS with ORDER low, +0.7 FS with ORDER high), writes each reference deck from its fast deck with the option line replaced by reltol 1e-4 and trtol 1 without KLU and bypass (xtrtol removed, forced points kept), and compares the counts of ones, READY's edge and DOUT's window. The references were started three times, each time on the deck then under test. The last six ran for about 38 minutes of CPU each (116 minutes of wall time, sharing the machine with the fast runs and, at the lowest priority, with a CI run) and had not finished when they were stopped, so the comparison with the references has not been made for any setting. The fast halves' own checks are in the note above: at trtol 7 with the comb and the latch load every run had READY at edge 8 and DOUT in its window, but the third-order loop was wrong, which the counts alone did not show (218 ones in both orders of trtol). At trtol 3, the setting kept, the CI run of commit 5f749d4 gave READY at edge 8, DOUT in its window and the model's count within 1 in every dc and order3 run, but x3's peak failed at tt and ss_cold (x3's peak in the long decks), which the fine teeth after each comparator clock repaired. A fourth start of the references, on the decks of commit 5f749d4 at the lowest priority beside the x3 runs, was stopped after a few seconds of CPU each, because with eight runs busy the machine's virtual cores lost about half their time to the host. A fifth start took its six reference decks (and the fast deck at ss_cold and -0.5 FS, which CI does not run) from the dc and order3 run folders of the CI run of commit 72fe69c, with the option line replaced as the make target does; they ran at the lowest priority beside that CI run and `make ready-edges`, and were stopped while either needed the cores. They were left running after the documents were written, and none had finished by then (about 6 minutes of CPU each at the last reading). `make ready-edges` on the decks of commit 72fe69c (the dc deck's first 14 cycles at 21 inputs from -0.8 to +0.8 FS and three corners, 63 runs of 1.7 to 2.4 minutes each on 8 cores, 127 minutes of CPU in all) read READY at edge 8, 15.577 us after ENABLE, in every run. The comparison with the references stays in `signoff/pending` (acceptance_rule).
+`make bitstream-check` runs the fast dc and order3 decks at tt and ss_cold (+0.8 and -0.5 FS with ORDER low, +0.7 FS with ORDER high), writes each reference deck from its fast deck with the option line replaced by reltol 1e-4 and trtol 1 without KLU and bypass (xtrtol removed, forced points kept), and compares the counts of ones, READY's edge and DOUT's window. The references were started three times, each time on the deck then under test. The last six ran for about 38 minutes of CPU each (116 minutes of wall time, sharing the machine with the fast runs and, at the lowest priority, with a CI run) and had not finished when they were stopped, so the comparison with the references has not been made for any setting. The fast halves' own checks are in the note above: at trtol 7 with the comb and the latch load every run had READY at edge 8 and DOUT in its window, but the third-order loop was wrong, which the counts alone did not show (218 ones in both orders of trtol). At trtol 3, the setting kept, the CI run of commit 5f749d4 gave READY at edge 8, DOUT in its window and the model's count within 1 in every dc and order3 run, but x3's peak failed at tt and ss_cold (x3's peak in the long decks), which the fine teeth after each comparator clock repaired. A fourth start of the references, on the decks of commit 5f749d4 at the lowest priority beside the x3 runs, was stopped after a few seconds of CPU each, because with eight runs busy the machine's virtual cores lost about half their time to the host. A fifth start took its six reference decks (and the fast deck at ss_cold and -0.5 FS, which CI does not run) from the dc and order3 run folders of the CI run of commit 72fe69c, with the option line replaced as the make target does; they ran at the lowest priority beside that CI run and `make ready-edges`, and were stopped while either needed the cores. They were left running after the documents were written and were ended by a restart of the machine at about 22 minutes of CPU each, with none finished, the fast ss_cold -0.5 FS deck among them. `make ready-edges` on the decks of commit 72fe69c (the dc deck's first 14 cycles at 21 inputs from -0.8 to +0.8 FS and three corners, 63 runs of 1.7 to 2.4 minutes each on 8 cores, 127 minutes of CPU in all) read READY at edge 8, 15.577 us after ENABLE, in every run. The comparison with the references stays in `signoff/pending` (acceptance_rule).
 
 ## OTA1 and OTA2
 
