@@ -43,7 +43,7 @@ alogic [clk_d enable_d reset_d order_d] [bias_en_d clk_en_d int_rst_d ready_d or
 .include $ROOT/benches/wake_cosim.inc
 xdut vdda 0 vinp vinn vrefp vrefn vcm clk dout bias_en clk_en int_rst ord3 dhold irisum_analog
 
-* Time points forced through each comparator decision
+* Time step held short through each comparator decision
 xforce1 xdut.cmp1 irisum_force_decision
 xforce2 xdut.cmp2 irisum_force_decision
 .include $ROOT/benches/force_decisions.inc
@@ -68,8 +68,10 @@ vdiff_probe vdiff 0 {vdiff}
 * a whole decision on a 72 mV input in one 0.4 ns step and got it wrong, and
 * the third-order loop ran into x3's clip. trtol 3 gave the adder's sum
 * within 1 mV of trtol 1 over the same decisions on the first 40 cycles at
-* tt. The acceptance rule, the count of ones within 1 of the reltol 1e-4
-* deck without KLU and bypass, has not been completed for this setting: no
-* reference run has finished (doc/failures.md, Acceptance rule of the
-* whole-circuit setting not completed).
+* tt. Over the first 14 cycles of the order3 deck at ss_cold and +0.7 FS,
+* x1, x2 and x3 followed the same deck at reltol 1e-4 and trtol 1 without
+* KLU and bypass within 0.25 mV at each cycle's end (doc/failures.md, The
+* decision teeth's breakpoints and the first integrator's step). The
+* acceptance rule over whole runs is in doc/failures.md, Acceptance rule of
+* the whole-circuit setting.
 .option method=gear reltol=1e-3 trtol=3 klu bypass=1

@@ -379,11 +379,14 @@ covers each fix.
        each CLK edge. Each comparator passes its StrongARM decision to the
        set-reset latch only while its clock is high, locks the first complete
        decision until the clock falls, and loads each latch node with about
-       100 fF (``spice/irisum_comp.spice``), and the long decks force time
-       points every 0.1 ns for 3.2 ns and every 0.4 ns for 3.2 ns more after
-       each rising comparator clock (``benches/force_decisions.inc``), since
-       with 0.4 ns alone comparator 2 decided wrong on inputs of a few
-       millivolts at trtol 3 and x3 peaked at twice the model's. At trtol 7 a StrongARM froze near
+       100 fF (``spice/irisum_comp.spice``), and in the long decks each rising
+       comparator clock rings a damped LC tank on no circuit node, whose
+       truncation error holds the solver's step under 0.08 ns for about 7 ns
+       (``benches/force_decisions.inc``), since with breakpoints every 0.4 ns
+       comparator 2 decided wrong on inputs of a few millivolts at trtol 3
+       and x3 peaked at twice the model's, and breakpoints every 0.1 ns cost
+       340 time points a cycle and made x1's step 0.3% short against the
+       reltol 1e-4 deck. At trtol 7 a StrongARM froze near
        its trip point, the idle latch flipped in one long step, and
        comparator 2 took a wrong decision inside one step, which ran the
        third-order loop into x3's clip (doc/failures.md, Whole-circuit runs

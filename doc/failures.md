@@ -100,7 +100,15 @@ With 32 teeth of 0.1 ns from the clock's crossing, comparator 2 took no decision
 
 ### Profile of a whole dc run with the logic in Icarus
 
-The dc run at ss_cold and +0.8 FS in the CI run of commit 72fe69c (ngspice `rusage all`, 266 cycles, trtol 3, the fine teeth): 5661 equations against 7278 with the kit cells in the solver, 210,123 accepted and 24,421 rejected time points (790 and 92 a cycle), 863,136 Newton iterations (3.7 a point), and 2499 s of analysis time, of which 1620 s (65%) went to loading the devices, 274 s to factoring and 90 s to the truncation check. The dc runs took 38.2 to 41.6 minutes of one core and the order3 runs 50.2 to 53.7, against 61 to 73 minutes with the logic in the solver at trtol 1, and against the target of 30. Each rising comparator clock adds 40 breakpoints, and both comparator clocks run in both orders (comparator 2 is only disabled with ORDER low), so the teeth give at least 80 of the 790 accepted points a cycle. At tt the order3 run took 7% more Newton iterations than the dc run at +0.8 FS (899,311 against 838,900) and 28% more device load time an iteration (2.30 against 1.79 ms), with the third integrator, the adder and comparator 2 working; which devices add that load time was not separated.
+The dc run at ss_cold and +0.8 FS in the CI run of commit 72fe69c (ngspice `rusage all`, 266 cycles, trtol 3, the fine teeth): 5661 equations against 7278 with the kit cells in the solver, 210,123 accepted and 24,421 rejected time points (790 and 92 a cycle), 863,136 Newton iterations (3.7 a point), and 2499 s of analysis time, of which 1620 s (65%) went to loading the devices, 274 s to factoring and 90 s to the truncation check. The dc runs took 38.2 to 41.6 minutes of one core and the order3 runs 50.2 to 53.7, against 61 to 73 minutes with the logic in the solver at trtol 1, and against the target of 30. Each rising comparator clock adds 40 breakpoints. Only one comparator clock runs in each order (the select holds CMP1 low with ORD3 high and CMP2 low with ORD3 low), so the teeth give 40 of the 790 accepted points a cycle. At tt the order3 run took 7% more Newton iterations than the dc run at +0.8 FS (899,311 against 838,900) and 28% more device load time an iteration (2.30 against 1.79 ms), with the third integrator, the adder and comparator 2 working; which devices add that load time was not separated.
+
+### The decision teeth's breakpoints and the first integrator's step
+
+Symptom: the dc deck's first 40 cycles at ss_cold and +0.8 FS (`signoff sim ... dc_deck --at cycles=40`, ngspice `rusage all`, two runs on an otherwise idle machine) took 245 s, with 804 accepted time points a conversion cycle, of which 340 fell within the 6.4 ns of the teeth after the rising comparator clock, at steps of 3 to 25 ps that started again after each breakpoint. The order3 deck took 249 s and 841 points a cycle, 382 of them in the same window after comparator 2's clock. Over the first 14 cycles of the order3 deck at ss_cold and +0.7 FS, x1 at each cycle's end ran 0.25 mV a cycle above the same deck at reltol 1e-4 and trtol 1 without KLU and bypass (0.22 mV at the first conversion cycle, 0.95 mV six cycles later), x2 and x3 followed it by their integration (1.6 and 1.4 mV six cycles later), and the first 40 cycles' bitstream parted from the tank deck's below at cycle 31.
+
+Cause: ngspice cuts the step to a tenth of the gap to the next breakpoint and the integration order to 1 at each breakpoint, and each tooth made two (its 50 ps pulse's edges), so the steps through the window were far shorter than the 0.1 ns that the teeth were for, and each started in backward Euler. The error in x1 came from the window: with the breakpoints the first integrator's held value lost 0.25 mV of its 75 mV step, which points at the backward Euler steps taken while OTA1 was moving; it was not separated further.
+
+Fix: each rising comparator clock now rings a damped LC tank on no circuit node (1 fF, 12.4 uH, 35.5 kohm: period 0.7 ns, decay 0.7 ns) through a 50 ps pulse, whose truncation error holds the step under 0.075 ns with no breakpoint, and lets it grow again about 7 ns after the edge (a bench of the tank alone: steps of 0.04 ns on average, 0.075 ns at most, through 7 ns). The dc deck's 40 cycles then took 184 s (648 points a cycle, 216 in the window) with the same 39 bits as the teeth, and the order3 deck's 199 s. Over the first 14 cycles of the order3 deck, x1, x2 and x3 followed the reltol 1e-4 deck within 0.10, 0.23 and 0.06 mV at each cycle's end, and the reltol 1e-4 decks with the teeth and with the tank agreed within 1 uV. A second tank on the CLK source (period 1.5 ns, decay 0.3 ns) in place of the corners every 0.1 ns after each CLK edge took 198 s against 184 s for the dc deck's 40 cycles (2% fewer Newton iterations, more rejected points), so the corners stay.
 
 ### Acceptance rule of the whole-circuit setting not completed
 
