@@ -104,7 +104,7 @@ The dc run at ss_cold and +0.8 FS in the CI run of commit 72fe69c (ngspice `rusa
 
 ### The decision teeth's breakpoints and the first integrator's step
 
-Symptom: the dc deck's first 40 cycles at ss_cold and +0.8 FS (`signoff sim ... dc_deck --at cycles=40`, ngspice `rusage all`, two runs on an otherwise idle machine) took 245 s, with 804 accepted time points a conversion cycle, of which 340 fell within the 6.4 ns of the teeth after the rising comparator clock, at steps of 3 to 25 ps that started again after each breakpoint. The order3 deck took 249 s and 841 points a cycle, 382 of them in the same window after comparator 2's clock. Over the first 14 cycles of the order3 deck at ss_cold and +0.7 FS, x1 at each cycle's end ran 0.25 mV a cycle above the same deck at reltol 1e-4 and trtol 1 without KLU and bypass (0.22 mV at the first conversion cycle, 0.95 mV six cycles later), x2 and x3 followed it by their integration (1.6 and 1.4 mV six cycles later), and the first 40 cycles' bitstream parted from the tank deck's below at cycle 31.
+Symptom: the dc deck's first 40 cycles at ss_cold and +0.8 FS (`signoff sim ... dc_deck --at cycles=40`, ngspice `rusage all`, two runs on an otherwise idle machine) took 245 s, with 804 accepted time points a conversion cycle, of which 340 fell within the 6.4 ns of the teeth after the rising comparator clock, at steps of 3 to 25 ps that started again after each breakpoint. The order3 deck took 249 s and 841 points a cycle, 382 of them in the same window after comparator 2's clock. Over the first 14 cycles of the order3 deck at ss_cold and +0.7 FS, x1 at each cycle's end ran 0.25 mV a cycle above the same deck at reltol 1e-4 and trtol 1 without KLU and bypass (0.22 mV at the first conversion cycle, 0.95 mV five cycles later), x2 and x3 followed it by their integration (1.6 and 1.4 mV five cycles later), and the first 40 cycles' bitstream parted from the tank deck's below at cycle 31.
 
 Cause: ngspice cuts the step to a tenth of the gap to the next breakpoint and the integration order to 1 at each breakpoint, and each tooth made two (its 50 ps pulse's edges), so the steps through the window were far shorter than the 0.1 ns that the teeth were for, and each started in backward Euler. The error in x1 came from the window: with the breakpoints the first integrator's held value lost 0.25 mV of its 75 mV step, which points at the backward Euler steps taken while OTA1 was moving; it was not separated further.
 
