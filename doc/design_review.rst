@@ -350,10 +350,13 @@ covers each fix.
        the count of ones within 1 of a reltol 1e-4 deck without KLU and
        bypass, and READY at edge 8, at tt and ss_cold, +0.8 and -0.5 FS with
        ORDER low and +0.7 FS with ORDER high.
-     - ``make bitstream-check`` in both orders. Not completed, because no
-       reference run has finished (doc/failures.md, Acceptance rule of the
-       whole-circuit setting not completed, and acceptance_rule in
-       ``signoff/pending``).
+     - The acceptance rule in both orders on the decks of commit 2ed23c4,
+       with the reference decks written as ``make bitstream-check`` writes
+       them, from the fast decks of that commit's clean-clone CI run and
+       of ``signoff sim`` at ss_cold and -0.5 FS: every count within 1 (1
+       at tt and -0.5 FS, 0 elsewhere), READY at edge 8 and DOUT in its
+       window in all twelve runs (doc/failures.md, Acceptance rule of the
+       whole-circuit setting).
    * - R30
      - The clean-clone CI run of the third-order landing used about 635
        core-minutes and took 136 minutes on 8 cores, against the
@@ -394,8 +397,9 @@ covers each fix.
        at transistor level
        at every corner. ``.ci/run`` prints its total CPU time.
      - ``.ci/run``'s printed CPU total and wall time on a clean clone:
-       474.3 core-minutes and 104.5 minutes on commit 72fe69c, so the
-       targets of 330 core-minutes and 90 minutes are missed and stay in
-       ``signoff/pending`` (cpu_budget). The README's table of run times.
-       The acceptance rule in both orders (R29), not completed
-       (acceptance_rule in ``signoff/pending``).
+       356.7 core-minutes and 66.2 minutes on commit 2ed23c4 (474.3 and
+       104.5 on commit 72fe69c, before the LC tank), so the 90 minutes are
+       met and the 330 core-minutes are missed and stay in
+       ``signoff/pending`` (cpu_budget); each dc and order3 run took 26.1 to
+       30.0 minutes of CPU. The README's table of run times. The acceptance
+       rule in both orders (R29) on the decks of commit 2ed23c4: passed.

@@ -46,7 +46,7 @@ OpenROAD flow.
 ## Results
 
 Every figure below comes from one clean-clone run of `bash .ci/run` (commit
-72fe69c, empty HOME, a copy of the shared documents beside it), which ran
+2ed23c4, empty HOME, a copy of the shared documents beside it), which ran
 `signoff run` on both configurations at the corners tt (1.8 V, 27 C),
 ss_cold (1.62 V, -20 C, high R and C) and ff_hot (1.98 V, 105 C, low R and
 C). irisum_int1 and irisum_ota1 were simulated from their extracted layout
@@ -64,11 +64,11 @@ Rows of the specification, with ORDER low:
 | Row | Limit | Worst (corner) | Other corners | From |
 |---|---|---|---|---|
 | dc_mean_typical, 256-cycle mean error at -0.5 FS | at most 2% FS | 0.78% (tt) | the ideal loop's own error over the same 256 decisions is 0.78% too | transistors, extracted core |
-| dc_mean, 256-cycle mean error at +0.8 FS | at most 2% FS | 0.47% (tt) | 0.31% ss_cold and ff_hot | transistors, extracted core |
+| dc_mean, 256-cycle mean error at +0.8 FS | at most 2% FS | 0.47% (tt) | 0.47% ss_cold and ff_hot | transistors, extracted core |
 | charge_transfer, largest step at 55% CLK duty | at most 0.1% | 0.0055% (ss_cold) | 0.0020% tt, 0.00078% ff_hot | transistors, extracted core |
 | offset, input-referred, 30 mismatch samples | within 0.5 mV | -0.32 to +0.37 mV, 3 sigma about the mean (tt) |  | transistors, extracted core |
 | sndr, -6 dBFS 500 Hz over 2 kHz | at least 74 dB | 78.4 dB (ff_hot) | 79.9 dB tt, 80.0 dB ss_cold | model, noise estimated from .noise |
-| model_agreement, model against transistors at +0.8 FS | at most 2 counts | 1 count (ss_cold) | 0 tt and ff_hot | model and transistors, extracted core |
+| model_agreement, model against transistors at +0.8 FS | at most 2 counts | 1 count (ff_hot) | 0 tt and ss_cold | model and transistors, extracted core |
 | active_power | at most 60 uW | 33.2 uW (tt, -0.5 FS) | 23.1 uW ss_cold, 33.1 uW tt and 50.0 uW ff_hot at +0.8 FS (dc bench) | transistors, extracted core |
 | powerdown_current, from VDDA | at most 1 uA | 0.028 uA (ff_hot) | 0.009 uA tt, 0.008 uA ss_cold | transistors, extracted core |
 | parked, integrator outputs from VCM asleep | at most 20 mV | 0.036 mV (ss_cold) | 0.025 mV tt, 0.024 mV ff_hot | transistors, extracted core |
@@ -93,9 +93,9 @@ third-order loop:
 
 | Row | Limit | Worst (corner) | Other corners | From |
 |---|---|---|---|---|
-| order3_dc, 256-cycle mean error at +0.7 FS | at most 2% FS | 0.47% (tt, ff_hot) | 0.31% ss_cold | transistors, extracted core |
-| order3_agreement, model against transistors at +0.7 FS | at most 2 counts | 0 counts (every corner) | 217, 218 and 217 ones at tt, ss_cold and ff_hot | model and transistors, extracted core |
-| order3_x3_peak, x3's peak over the model's at +0.7 FS | 0.7 to 1.3 | 1.07 (ff_hot) | 1.00 tt, 1.04 ss_cold; x3 peaked at 0.572, 0.568 and 0.600 V | model and transistors, extracted core |
+| order3_dc, 256-cycle mean error at +0.7 FS | at most 2% FS | 0.47% (tt, ss_cold) | 0.31% ff_hot | transistors, extracted core |
+| order3_agreement, model against transistors at +0.7 FS | at most 2 counts | 1 count (ss_cold, ff_hot) | 0 tt; 217, 217 and 218 ones at tt, ss_cold and ff_hot against the model's 217, 218 and 217 | model and transistors, extracted core |
+| order3_x3_peak, x3's peak over the model's at +0.7 FS | 0.7 to 1.3 | 1.22 (ff_hot) | 1.02 tt, 1.12 ss_cold; x3 peaked at 0.583, 0.613 and 0.680 V against the model's 0.572, 0.546 and 0.560 V | model and transistors, extracted core |
 | order3_sqnr, -6 dBFS 500 Hz, noise off | at least 95 dB | 99.9 dB (ss_cold) | 100.2 dB tt, 100.0 dB ff_hot | model |
 | order3_sndr, -6 dBFS 500 Hz | at least 74 dB | 79.5 dB (ff_hot) | 81.3 dB tt, 81.9 dB ss_cold | model, noise estimated from .noise |
 | order3_range, worst 256-cycle error over +-0.8 FS | at most 2% FS | 0.78% (ss_cold) | 0.63% tt and ff_hot | model |
@@ -127,15 +127,15 @@ order3_sqnr (82.3 to 83.2 dB). tests/faults/int1_ci_unit_swapped.patch was caugh
 `signoff/irisum_int1.toml` (OUTP and OUTN shorted).
 
 Other figures of the same run: the cte bench reads a DC gain from VIN to x1
-of 0.2499 at every corner (Cs/Ci = 0.25). DOUT changed 45.2 to 48.4 ns
-after CLK rose at ss_cold with ORDER low and 56.7 to 59.8 ns with ORDER
+of 0.2499 at every corner (Cs/Ci = 0.25). DOUT changed 45.2 to 48.3 ns
+after CLK rose at ss_cold with ORDER low and 56.6 to 59.9 ns with ORDER
 high, against the 150 ns that the receiver allows, and 19.5 to 20.7 ns at
 ff_hot with ORDER low (25.1 to 26.2 ns high), against at least 5 ns held.
 The ideal loop's own error over the same 256 decisions is 0.78% at -0.5 FS
 and 0.47% at +0.8 FS, which the transistors match at tt. At tt and -0.5 FS
-VDDA draws 18.4 uA and VDDD 0.042 uA, and the reference pins carry 0.35 uA
+VDDA draws 18.4 uA and VDDD 0.040 uA, and the reference pins carry 0.35 uA
 each apart from the supplies. With ORDER high at +0.7 FS the whole circuit
-draws 39.6 uW at tt, 27.7 uW at ss_cold and 59.8 uW at ff_hot (the order3
+draws 39.6 uW at tt, 27.6 uW at ss_cold and 59.8 uW at ff_hot (the order3
 bench, transistors), 0.2 uW inside the 60 uW of the specification's
 active_power row, which is judged at tt with ORDER low. The sleep bench's worst case is
 CLK running from reset. The decimator routed with no violation, 48.10 ns of
@@ -148,7 +148,7 @@ irisum_int1 is one Magic cell of 192.4 x 223.6 um (43,018 um2) with
 irisum_ota1 (147.3 x 51.7 um, 7,622 um2) inside it. The capacitor array of
 52 units and its dummy ring is placed in point-symmetric pairs about its
 centre, and side N of the switch column is drawn as the mirror image of
-side P. The figures come from the same CI run (commit 72fe69c) of `signoff/irisum_int1.toml`.
+side P. The figures come from the same CI run (commit 2ed23c4) of `signoff/irisum_int1.toml`.
 
 | Check | Result |
 |---|---|
@@ -260,7 +260,7 @@ at S and 169 uV of OTA1's noise at G at tt, which gave 416 of the 436 uV
 with a lasting step of 1.74 times each sample of OTA1's noise.
 
 The two tables below are the model_sndr and model_order3 benches of the
-clean-clone CI run of commit 72fe69c (see Results), with the first
+clean-clone CI run of commit 2ed23c4 (see Results), with the first
 integrator and OTA1 from their extraction and every other block from its
 schematic. The parameters that both benches read agree. tie is the sign of
 vosc, the side to which comparator 1 decides an exactly balanced input.
@@ -303,7 +303,7 @@ testbench on the model's bitstream (ideal parameters): every word of a
 stream's words against the mean of the bits each covers, all-ones and
 all-zeros streams past the first integrator's wrap, and a reset test that
 fails on any unknown output. On the model's tt bitstream of the CI run of
-commit 72fe69c (model_sndr) the words read 69.6 dB SNDR against 79.9 dB for
+commit 2ed23c4 (model_sndr) the words read 69.6 dB SNDR against 79.9 dB for
 the bitstream (`python3 scripts/irisum_sinc2.py sndr`), because a sinc-squared filter
 after a second-order loop lets aliased quantization noise through, and the
 2 kHz band edge droops 7.84 dB (0.45 dB at 500 Hz). The words suit telemetry
@@ -446,50 +446,58 @@ the datasheet's plots from the typical corner of the last `make signoff`.
 ## Long runs
 
 The whole-circuit dc and order3 runs are the longest. The table gives each
-item of the clean-clone CI run above (commit 72fe69c) on 8 cores: the wall
+item of the clean-clone CI run above (commit 2ed23c4) on 8 cores: the wall
 time of one run, from its folder's file times, with up to eight runs sharing
 the machine; the CPU time of the whole-circuit transient of one run, from
 ngspice's `rusage all`; and the sum of the runs' wall times, each run having
 had about one core. `bash .ci/run` printed its own total: "CPU time of the
-checks: 474.3 core-minutes (user and system), wall time 104.5 minutes". The
+checks: 356.7 core-minutes (user and system), wall time 66.2 minutes". The
 targets are those of Irisum architecture, section CPU budget of CI.
 
 | Item | Runs | Wall time of one run | CPU of one run | Sum of wall times, min | Target, each (core-minutes in all) |
 |---|---|---|---|---|---|
-| dc, whole circuit and model, ORDER low | 4 (tt twice, ss_cold, ff_hot) | 38.3 to 41.7 min | 38.2 to 41.6 min | 159 | 25 (100) |
-| order3, whole circuit and model, ORDER high | 3 | 50.3 to 53.8 min | 50.2 to 53.7 min | 156 | 25 (75) |
-| model_sndr, model_order3 | 3 each | 2.8 to 3.1 and 4.4 to 5.3 min | | 23 | 3 (18) |
-| offset | 30 (tt, mismatch) | 0.5 to 1.9 min | | 21 | 1 (30) |
-| wake, sleep | 3 each | 6.5 to 8.4 and 6.0 to 6.1 min | | 40 | 4 (24) |
-| cte, in `signoff/irisum.toml` | 3 | 7.6 to 8.3 min | | 24 | 4.4 (26 for both configurations) |
-| startup, ota1_loop, ota2_loop, int3, sum, comp, clkgen, dsel, wake_logic, wake_rtl, wake_flow | 24 | under 2 min each | | 14 | (15) |
-| Faults of `signoff/irisum.toml`, after the spec group | 4 faults: startup, model_sndr and model_order3 at three corners, wake_rtl | | | 18.3 of wall for the group | (20) |
-| `signoff/irisum_int1.toml`: layout, DRC, LVS, extraction, cte at three corners, its fault | 1, then 3 cte runs | cte 7.7 min | | about 8 of wall for the configuration | 5 (and cte above) |
-| Before `signoff run`: Python packages, netlist check, cosim, layout, tests, RTL benches, decimator flow | 1 | | | about 3 of wall | |
+| dc, whole circuit and model, ORDER low | 4 (tt twice, ss_cold, ff_hot) | 28.2 to 30.0 min | 28.2 to 30.0 min (29.2 at ss_cold) | 116 | 25 (100) |
+| order3, whole circuit and model, ORDER high | 3 | 26.1 to 28.1 min | 26.1 to 28.1 min (28.1 at ss_cold) | 82 | 25 (75) |
+| model_sndr, model_order3 | 3 each | 2.7 and 4.2 to 4.4 min | | 21 | 3 (18) |
+| offset | 30 (tt, mismatch) | 0.8 to 1.9 min | | 27 | 1 (30) |
+| wake, sleep | 3 each | 5.8 to 6.9 and 5.6 to 5.8 min | | 36 | 4 (24) |
+| cte, in `signoff/irisum.toml` | 3 | 7.0 to 7.2 min | | 21 | 4.4 (26 for both configurations) |
+| startup, ota1_loop, ota2_loop, int3, sum, comp, clkgen, dsel, wake_logic, wake_rtl, wake_flow | 24 | under 2.2 min each | | 14 | (15) |
+| Faults of `signoff/irisum.toml`, after the spec group | 4 faults: startup, model_sndr and model_order3 at three corners, wake_rtl | | | 8.0 of wall for the group (481 s) | (20) |
+| `signoff/irisum_int1.toml`: layout, DRC, LVS, extraction, cte at three corners, its fault | 1, then 3 cte runs | cte 4.4 to 4.8 min | | 4.9 of wall for the configuration | 5 (and cte above) |
+| Before `signoff run`: Python packages, netlist check, cosim, layout, tests, RTL benches, decimator flow | 1 | | | 2.5 of wall | |
 
-The spec group of `signoff/irisum.toml` took 75.8 minutes (4546 s). signoff
-starts the order3 runs after the first wave of the locked rows, about 21
-minutes in, so at 50 to 54 minutes each they set the group's end; its
-faults then took 18.3 minutes and `signoff/irisum_int1.toml` about 8. The
-whole run misses the target of 90 minutes of wall time and 330
-core-minutes, and the aim of 240, and each dc and order3 run misses its 30
-minutes of one core. On a 2-core machine 474 core-minutes take about four
-hours, so CI could not finish within its cut there. This stands in
-signoff/pending as cpu_budget. The wall times are upper bounds of what an
-idle 8-core machine gives: for 11 minutes in the middle of the order3 runs
-seven reference runs of the acceptance rule shared the machine at the
-lowest priority before they were stopped, and vmstat, read at a few
-moments, showed 0% of the time taken by the virtual machine's host with
-eight runs busy at 23:02 UTC and 24 to 47% during the faults and while the
-reference runs shared it.
+The spec group of `signoff/irisum.toml` took 50.7 minutes (3042 s). signoff
+starts the order3 runs after the first wave of the locked rows, 21 to 25
+minutes in, so they set the group's end; its faults then took 8.0 minutes
+and `signoff/irisum_int1.toml` 4.9. The whole run meets the target of 90
+minutes of wall time (and the 75 aimed at), and each dc and order3 run at
+ss_cold meets its 30 minutes of one core, but the 356.7 core-minutes miss
+the target of 330 and the aim of 240. On a 2-core machine they take about
+three hours, so CI could not finish within its cut there. This stands in
+signoff/pending as cpu_budget. Apart from one ngspice deck started and
+stopped within 10 seconds near its start, no other run shared the machine
+during this CI run.
 
 With the wake-up logic in the solver and trtol 1 (the clean-clone CI run of
 commit 3ea4493), each dc run took 61 to 68 minutes of one core, each order3
 run 65 to 73, and CI 136 minutes and about 635 core-minutes. The logic in
-Icarus, trtol 3 and the time points forced through each comparator
-decision (doc/failures.md, Whole-circuit runs with the wake-up logic in
-Icarus, and x3's peak in the long decks) brought the dc runs to 38 to 42
-minutes and the order3 runs to 50 to 54.
+Icarus, trtol 3 and breakpoints every 0.1 ns through each comparator
+decision brought the dc runs to 38 to 42 minutes and the order3 runs to 50
+to 54 (CI run of commit 72fe69c: 104.5 minutes and 474.3 core-minutes, with
+reference runs sharing the machine for 11 minutes). The damped LC tank that
+now holds the step short through each decision without breakpoints took a
+quarter of the time points out (doc/failures.md, The decision teeth's
+breakpoints and the first integrator's step, and x3's peak in the long
+decks).
+
+The decks of commit 2ed23c4 pass the acceptance rule in both orders: six
+reference runs at reltol 1e-4 and trtol 1 without KLU and bypass, written
+from the fast decks of that CI run (and of `signoff sim` at ss_cold and
+-0.5 FS), took 103 to 157 minutes of CPU each, and every count of ones
+came within 1 of its reference (0 counts apart in five runs, 1 at tt and
+-0.5 FS), with READY at edge 8 and DOUT inside its window in all twelve
+(doc/failures.md, Acceptance rule of the whole-circuit setting).
 
 ## Open items
 
@@ -498,11 +506,8 @@ minutes and the order3 runs to 50 to 54.
 - sndr_stretch: the stretch SNDR of 80 dB. The model reads 78.4 dB at
   ff_hot (79.9 dB tt, 80.0 dB ss_cold), limited by OTA1's noise sampled at
   G in both phases. The row is printed and gates nothing.
-- cpu_budget: the aim of 240 core-minutes for CI and of 30 minutes of one
-  core for a dc or order3 run (Long runs).
-- acceptance_rule: `make bitstream-check` has not completed. No reference
-  run at reltol 1e-4 has finished, so the whole-circuit decks' setting has
-  not been compared with one (doc/failures.md, Acceptance rule of the
-  whole-circuit setting not completed).
-  `make ready-edges` on the decks of commit 72fe69c read READY at edge 8
-  in all 63 runs (21 inputs over +-0.8 FS at three corners).
+- cpu_budget: the target of 330 core-minutes for CI and the aim of 240
+  (Long runs: 356.7 core-minutes in the CI run of commit 2ed23c4, which met
+  the 90 minutes of wall time and the 30 minutes of one core for each dc
+  and order3 run at ss_cold).
+
