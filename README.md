@@ -510,4 +510,3 @@ came within 1 of its reference (0 counts apart in five runs, 1 at tt and
   (Long runs: 356.7 core-minutes in the CI run of commit 2ed23c4, which met
   the 90 minutes of wall time and the 30 minutes of one core for each dc
   and order3 run at ss_cold).
-

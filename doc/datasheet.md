@@ -323,7 +323,7 @@ The clock generator's own share is 0.22 uA. The other 1.12 uA charges the bench'
 
 The wake-up logic draws 0.07 uA from VDDD while converting, a seventh of its budget.
 
-The reference pins carry switched charge apart from the supplies, 0.35 uA each at tt and -0.5 FS (dc bench, CI run of commit 2ed23c4). A calculation agrees. At -0.5 FS a quarter of the bits are ones, and VREFP then charges the P-side Cs from 0.65 to 1.4 V, otherwise the N-side Cs from 1.15 to 1.4 V, while the second integrator's 125 fF DAC capacitor moves 0.5 V every cycle. That is 0.44 pC a cycle, 0.22 uA at 512 kHz, before the bottom-plate parasitics. Irisum architecture allowed about 1 uA. The currents of VCM and of the input pins are not measured by any bench.
+The reference pins carry switched charge apart from the supplies, 0.35 uA each at tt and -0.5 FS (dc bench, CI run of commit 2ed23c4). A calculation of the main capacitors gives 0.22 uA, and the rest was not broken down. At -0.5 FS a quarter of the bits are ones, and VREFP then charges the P-side Cs from 0.65 to 1.4 V, otherwise the N-side Cs from 1.15 to 1.4 V, while the second integrator's 125 fF DAC capacitor moves 0.5 V every cycle. That is 0.44 pC a cycle, 0.22 uA at 512 kHz, before the bottom-plate parasitics and the extracted wiring. Irisum architecture allowed about 1 uA. The currents of VCM and of the input pins are not measured by any bench.
 
 ## Results
 

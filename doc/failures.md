@@ -106,7 +106,7 @@ With the LC tank in place of the teeth, the same run in the CI run of commit 2ed
 
 ### The decision teeth's breakpoints and the first integrator's step
 
-Symptom: the dc deck's first 40 cycles at ss_cold and +0.8 FS (`signoff sim ... dc_deck --at cycles=40`, ngspice `rusage all`, two runs on an otherwise idle machine) took 245 s, with 804 accepted time points a conversion cycle, of which 340 fell within the 6.4 ns of the teeth after the rising comparator clock, at steps of 3 to 25 ps that started again after each breakpoint. The order3 deck took 249 s and 841 points a cycle, 382 of them in the same window after comparator 2's clock. Over the first 14 cycles of the order3 deck at ss_cold and +0.7 FS, x1 at each cycle's end ran 0.25 mV a cycle above the same deck at reltol 1e-4 and trtol 1 without KLU and bypass (0.22 mV at the first conversion cycle, 0.95 mV five cycles later), x2 and x3 followed it by their integration (1.6 and 1.4 mV five cycles later), and the first 40 cycles' bitstream parted from the tank deck's below at cycle 31.
+Symptom: the dc deck's first 40 cycles at ss_cold and +0.8 FS (`signoff sim ... dc_deck --at cycles=40`, ngspice `rusage all`, two runs on an otherwise idle machine) took 245 s, with 804 accepted time points a conversion cycle, of which 340 fell within the 6.4 ns of the teeth after the rising comparator clock, at steps of 3 to 25 ps that started again after each breakpoint. The order3 deck took 249 s and 841 points a cycle, 382 of them in the same window after comparator 2's clock. Over the first 14 cycles of the order3 deck at ss_cold and +0.7 FS, x1 at each cycle's end ran 0.25 mV a cycle above the same deck at reltol 1e-4 and trtol 1 without KLU and bypass (0.22 mV at the first conversion cycle, 0.95 mV five cycles later), x2 and x3 followed it by their integration (1.6 and 1.4 mV five cycles later), and the order3 deck's first 40 bits parted from those of the tank deck below at cycle 31.
 
 Cause: ngspice cuts the step to a tenth of the gap to the next breakpoint and the integration order to 1 at each breakpoint, and each tooth made two (its 50 ps pulse's edges), so the steps through the window were far shorter than the 0.1 ns that the teeth were for, and each started in backward Euler. The error in x1 came from the window: with the breakpoints the first integrator's held value lost 0.25 mV of its 75 mV step, which points at the backward Euler steps taken while OTA1 was moving; it was not separated further.
 
@@ -116,7 +116,7 @@ Fix: each rising comparator clock now rings a damped LC tank on no circuit node 
 
 `make bitstream-check` runs the fast dc and order3 decks at tt and ss_cold (+0.8 and -0.5 FS with ORDER low, +0.7 FS with ORDER high), writes each reference deck from its fast deck with the option line replaced by reltol 1e-4 and trtol 1 without KLU and bypass (xtrtol removed, forced points kept), and compares the counts of ones, READY's edge and DOUT's window. The references were started three times, each time on the deck then under test. The last six ran for about 38 minutes of CPU each (116 minutes of wall time, sharing the machine with the fast runs and, at the lowest priority, with a CI run) and had not finished when they were stopped, so the comparison with the references has not been made for any setting. The fast halves' own checks are in the note above: at trtol 7 with the comb and the latch load every run had READY at edge 8 and DOUT in its window, but the third-order loop was wrong, which the counts alone did not show (218 ones in both orders of trtol). At trtol 3, the setting kept, the CI run of commit 5f749d4 gave READY at edge 8, DOUT in its window and the model's count within 1 in every dc and order3 run, but x3's peak failed at tt and ss_cold (x3's peak in the long decks), which the fine teeth after each comparator clock repaired. A fourth start of the references, on the decks of commit 5f749d4 at the lowest priority beside the x3 runs, was stopped after a few seconds of CPU each, because with eight runs busy the machine's virtual cores lost about half their time to the host. A fifth start took its six reference decks (and the fast deck at ss_cold and -0.5 FS, which CI does not run) from the dc and order3 run folders of the CI run of commit 72fe69c, with the option line replaced as the make target does; they ran at the lowest priority beside that CI run and `make ready-edges`, and were stopped while either needed the cores. They were left running after the documents were written and were ended by a restart of the machine at about 22 minutes of CPU each, with none finished, the fast ss_cold -0.5 FS deck among them. `make ready-edges` on the decks of commit 72fe69c (the dc deck's first 14 cycles at 21 inputs from -0.8 to +0.8 FS and three corners, 63 runs of 1.7 to 2.4 minutes each on 8 cores, 127 minutes of CPU in all) read READY at edge 8, 15.577 us after ENABLE, in every run. Until the sixth start the comparison with the references stood in `signoff/pending` (acceptance_rule).
 
-A sixth start ran on the decks of commit 2ed23c4, with the LC tank, after its clean-clone CI run had ended and with nothing else on the machine. Five reference decks were written from that run's dc and order3 folders (tt and ss_cold at +0.8 FS, tt at -0.5 FS, tt and ss_cold at +0.7 FS with ORDER high) with the option line replaced and xtrtol removed as the make target does, each with its folder's .spiceinit, and a sixth from a `signoff sim` folder of the dc_deck bench at ss_cold and -0.5 FS, whose fast deck ran beside them; a seventh reference, the order3 deck at ff_hot, which the rule does not name, ran on the eighth core. All six references of the rule finished, after 103 to 157 minutes of CPU each at reltol 1e-4 (against 24 to 30 for the fast decks), and `scripts/irisum_measure.py compare` passed each: ORDER low at +0.8 FS, 231 ones against 231 at tt (the same 256 bits) and at ss_cold (18 bits apart from bit 115); at -0.5 FS, 65 against 64 at tt (1 count, 105 bits apart from bit 47) and 65 against 65 at ss_cold (58 bits apart from bit 58); ORDER high at +0.7 FS, 217 against 217 at tt and at ss_cold (48 bits apart from bit 43 in each). READY rose at edge 8 in all twelve runs, and DOUT changed 26.6 to 28.6 ns after CLK at tt and 45.2 to 48.7 ns at ss_cold with ORDER low and 33.9 to 36.0 ns and 56.6 to 60.4 ns with ORDER high, fast and reference within 0.6 ns of each other. So the setting of the long decks (Gear, reltol 1e-3, trtol 3, KLU, bypass, the corners after each CLK edge and the LC tank through each decision) passes the acceptance rule in both orders. The bitstreams part after some tens of bits, as a chaotic loop's do on any change of the solver, and the counts stay together. x3's peak in the references was 0.645 V at tt, 0.549 V at ss_cold and 0.660 V at ff_hot (fast decks 0.583, 0.613 and 0.680 V), 1.13, 1.01 and 1.18 times the model's, so the fast decks' 1.22 at ff_hot in order3_x3_peak is the loop's trajectory, not the solver's error. The references ran on the decks of commit 2ed23c4 only; the results hold for the decks as they stand, and no earlier setting has been compared.
+A sixth start ran on the decks of commit 2ed23c4, with the LC tank, after its clean-clone CI run had ended, with no other work on the machine. Five reference decks were written from that run's dc and order3 folders (tt and ss_cold at +0.8 FS, tt at -0.5 FS, tt and ss_cold at +0.7 FS with ORDER high) with the option line replaced and xtrtol removed as the make target does, each with its folder's .spiceinit, and a sixth from a `signoff sim` folder of the dc_deck bench at ss_cold and -0.5 FS, whose fast deck ran beside them; a seventh reference, the order3 deck at ff_hot, which the rule does not name, ran on the eighth core. All six references of the rule finished, after 103 to 157 minutes of CPU each at reltol 1e-4 (against 23.5 to 30.0 for the fast decks), and `scripts/irisum_measure.py compare` passed each: ORDER low at +0.8 FS, 231 ones against 231 at tt (the same 256 bits) and at ss_cold (18 bits apart from bit 115); at -0.5 FS, 65 against 64 at tt (1 count, 105 bits apart from bit 47) and 65 against 65 at ss_cold (58 bits apart from bit 58); ORDER high at +0.7 FS, 217 against 217 at tt and at ss_cold (48 bits apart from bit 43 in each). READY rose at edge 8 in all twelve runs, and DOUT changed 26.6 to 28.6 ns after CLK at tt and 45.2 to 48.7 ns at ss_cold with ORDER low and 33.9 to 36.0 ns and 56.6 to 60.4 ns with ORDER high, fast and reference within 0.6 ns of each other. So the setting of the long decks (Gear, reltol 1e-3, trtol 3, KLU, bypass, the corners after each CLK edge and the LC tank through each decision) passes the acceptance rule in both orders. The bitstreams part after some tens of bits, as a chaotic loop's do on any change of the solver, and the counts stay together. x3's peak in the references was 0.645 V at tt, 0.549 V at ss_cold and 0.660 V at ff_hot (fast decks 0.583, 0.613 and 0.680 V), 1.13, 1.01 and 1.18 times the model's, so the fast decks' 1.22 at ff_hot in order3_x3_peak is the loop's trajectory, not the solver's error. The references ran on the decks of commit 2ed23c4 only; the results hold for the decks as they stand, and no earlier setting has been compared.
 
 ## OTA1 and OTA2
 
