@@ -184,8 +184,8 @@ covers each fix.
        from edge 9, as the receiver does after READY) and the transistor dc
        deck at the same corner, and prints the difference in ones
        (``model_dc.delta_counts``). ``scripts/irisum_measure.py`` counts the
-       ideal loop over the same window (its tests check -0.5 FS exact,
-       +0.8 FS at 0.3125% and the worst 1.225% FS at +0.731 FS). The
+       ideal loop over the same window (its tests check -0.5 FS at 0.78%,
+       +0.8 FS at 0.47% and the worst 1.225% FS at -0.731 FS). The
        wake-up testbench checks the model's 256 bits after READY against
        the ideal loop's, bit for bit.
    * - R16

@@ -70,7 +70,7 @@ Rows of the specification, with ORDER low:
 | sndr, -6 dBFS 500 Hz over 2 kHz | at least 74 dB | 78.4 dB (ff_hot) | 79.9 dB tt, 80.0 dB ss_cold | model, noise estimated from .noise |
 | model_agreement, model against transistors at +0.8 FS | at most 2 counts | 1 count (ff_hot) | 0 tt and ss_cold | model and transistors, extracted core |
 | active_power | at most 60 uW | 33.2 uW (tt, -0.5 FS) | 23.1 uW ss_cold, 33.1 uW tt and 50.0 uW ff_hot at +0.8 FS (dc bench) | transistors, extracted core |
-| powerdown_current, from VDDA | at most 1 uA | 0.028 uA (ff_hot) | 0.009 uA tt, 0.008 uA ss_cold | transistors, extracted core |
+| powerdown_current, from VDDA | at most 1 uA | 0.028 uA (ff_hot) | 0.009 uA tt, 0.008 uA ss_cold | transistors, extracted core, kit cells without junction areas |
 | parked, integrator outputs from VCM asleep | at most 20 mV | 0.036 mV (ss_cold) | 0.025 mV tt, 0.024 mV ff_hot | transistors, extracted core |
 | enable_to_ready | at most 20 us | 15.58 us (ss_cold) | 15.58 us tt and ff_hot | transistors, extracted core |
 | ready_order, least margin | at least 0 us | 1.953 us (ss_cold) | 1.953 us tt and ff_hot | transistors, extracted core |
@@ -86,7 +86,7 @@ Rows of the specification, with ORDER low:
 | logic_setup_slack, worst of slow and fast, 5% derate | at least 0 ns | 28.02 ns |  | OpenROAD flow, routed |
 | logic_hold_slack, worst of slow and fast, 5% derate | at least 0 ns | 0.172 ns |  | OpenROAD flow, routed |
 | sndr_stretch | at least 80 dB | 78.4 dB (ff_hot) | stretch, missed (signoff/pending) | model |
-| powerdown_current_stretch | at most 0.2 uA | 0.028 uA (ff_hot) | stretch, met | transistors, extracted core |
+| powerdown_current_stretch | at most 0.2 uA | 0.028 uA (ff_hot) | stretch, met | transistors, extracted core, kit cells without junction areas |
 
 Rows of the project's own (`signoff/irisum.toml`), with ORDER high for the
 third-order loop:

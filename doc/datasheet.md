@@ -71,7 +71,7 @@ Count the ones in N bits of DOUT, captured on rising CLK edges. The mean of the 
 
 and its ideal value is the differential input divided by full scale, (VINP - VINN) / (VREFP - VREFN). A positive input gives more ones. An input of +0.5 FS gives 75% ones and -0.5 FS gives 25%.
 
-Start counting with the first bit captured after READY rises. A mean taken over a short window carries the loop's own end error, (x1[N] - x1[0]) / (a1 N), because the first integrator's state at the ends of the window is not part of the count. For the ideal loop over the 256 bits from READY, which are the second to the 257th decision after the integrators are released, this is up to 1.23% FS over the input range (1.225% FS at +0.731 FS, from the tests of scripts/irisum_measure.py), 0% at -0.5 FS and 0.31% FS at +0.8 FS. The error falls as 1/N, so a longer window or the decimator reduces it.
+Start counting with the first bit captured after READY rises. A mean taken over a short window carries the loop's own end error, (x1[N] - x1[0]) / (a1 N), because the first integrator's state at the ends of the window is not part of the count. For the ideal loop over the 256 bits from READY, which are the second to the 257th decision after the integrators are released, this is up to 1.23% FS over the input range (1.225% FS at -0.731 FS, from the tests of scripts/irisum_measure.py), 0.78% FS at -0.5 FS and 0.47% FS at +0.8 FS. The error falls as 1/N, so a longer window or the decimator reduces it.
 
 ## Loop orders
 
@@ -338,7 +338,7 @@ The table gives every row of the specification with its worst corner, and the th
 | sndr, -6 dBFS 500 Hz over 2 kHz | at least 74 dB | 78.4 dB (ff_hot) | 79.9 dB tt, 80.0 dB ss_cold | model, noise estimated from .noise |
 | model_agreement, model against transistors at +0.8 FS | at most 2 counts | 1 count (ff_hot) | 0 tt and ss_cold | model and transistors, extracted core |
 | active_power | at most 60 uW | 33.2 uW (tt, -0.5 FS) | 23.1 uW ss_cold, 33.1 uW tt and 50.0 uW ff_hot at +0.8 FS (dc bench) | transistors, extracted core |
-| powerdown_current, from VDDA | at most 1 uA | 0.028 uA (ff_hot) | 0.009 uA tt, 0.008 uA ss_cold | transistors, extracted core |
+| powerdown_current, from VDDA | at most 1 uA | 0.028 uA (ff_hot) | 0.009 uA tt, 0.008 uA ss_cold | transistors, extracted core, kit cells without junction areas |
 | parked, integrator outputs from VCM asleep | at most 20 mV | 0.036 mV (ss_cold) | 0.025 mV tt, 0.024 mV ff_hot | transistors, extracted core |
 | enable_to_ready | at most 20 us | 15.58 us (ss_cold) | 15.58 us tt and ff_hot | transistors, extracted core |
 | ready_order, least margin | at least 0 us | 1.953 us (ss_cold) | 1.953 us tt and ff_hot | transistors, extracted core |
@@ -354,7 +354,7 @@ The table gives every row of the specification with its worst corner, and the th
 | logic_setup_slack, worst of slow and fast, 5% derate | at least 0 ns | 28.02 ns |  | OpenROAD flow, routed |
 | logic_hold_slack, worst of slow and fast, 5% derate | at least 0 ns | 0.172 ns |  | OpenROAD flow, routed |
 | sndr_stretch | at least 80 dB | 78.4 dB (ff_hot) | stretch, missed (signoff/pending) | model |
-| powerdown_current_stretch | at most 0.2 uA | 0.028 uA (ff_hot) | stretch, met | transistors, extracted core |
+| powerdown_current_stretch | at most 0.2 uA | 0.028 uA (ff_hot) | stretch, met | transistors, extracted core, kit cells without junction areas |
 
 "Transistors" means the whole circuit or a block with the first integrator and OTA1 from their extracted layout and the other blocks from their schematics.
 
