@@ -401,5 +401,7 @@ covers each fix.
        104.5 on commit 72fe69c, before the LC tank), so the 90 minutes are
        met and the 330 core-minutes are missed and stay in
        ``signoff/pending`` (cpu_budget); each dc and order3 run took 26.1 to
-       30.0 minutes of CPU. The README's table of run times. The acceptance
+       30.0 minutes of CPU. On commit 9607d2c the same decks, with the same
+       iteration counts on a slower host, took 606.4 core-minutes and 115.8
+       minutes, missing the 90. The README's table of run times. The acceptance
        rule in both orders (R29) on the decks of commit 2ed23c4: passed.

@@ -479,6 +479,22 @@ signoff/pending as cpu_budget. Apart from one ngspice deck started and
 stopped within 10 seconds near its start, no other run shared the machine
 during this CI run.
 
+The clean-clone CI run of commit 9607d2c, which changed documents alone,
+ran on a slower 8-core host and printed "CPU time of the checks: 606.4
+core-minutes (user and system), wall time 115.8 minutes", with SIGNOFF PASS
+on both configurations. Its solver did the same work as in the run of
+2ed23c4 (dc at ss_cold and +0.8 FS: 826,526 Newton iterations, 169,890
+accepted and 49,243 rejected time points in both runs; order3 at ss_cold:
+876,244 iterations in both), but took 3017 s of analysis where the run of
+2ed23c4 took 1751 s. The dc runs took 46.4 to 50.7 minutes of analysis and
+the order3 runs 51.8 to 55.1 (55.1 at ss_cold). The spec group took 87.8
+minutes (5265 s) and its faults 14.6. On that host the run missed the 90
+minutes of wall time and each run's 30 minutes of one core, and it ended 4.2
+minutes inside CI's cut of 120. No other run of this project shared the
+machine. What else the host carried was not measured. The budget is written
+in minutes, so it depends on the host. The iteration and time-point counts
+above are the same on both hosts.
+
 With the wake-up logic in the solver and trtol 1 (the clean-clone CI run of
 commit 3ea4493), each dc run took 61 to 68 minutes of one core, each order3
 run 65 to 73, and CI 136 minutes and about 635 core-minutes. The logic in
@@ -509,4 +525,5 @@ came within 1 of its reference (0 counts apart in five runs, 1 at tt and
 - cpu_budget: the target of 330 core-minutes for CI and the aim of 240
   (Long runs: 356.7 core-minutes in the CI run of commit 2ed23c4, which met
   the 90 minutes of wall time and the 30 minutes of one core for each dc
-  and order3 run at ss_cold).
+  and order3 run at ss_cold; the same decks in the CI run of commit 9607d2c,
+  on a slower host, took 606.4 core-minutes and 115.8 minutes, missing both).
