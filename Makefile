@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= dc
 PYTHON ?= python3
 
-.PHONY: all netlist cosim rebuilt layout layout-picture datasheet-plots test rtl sim signoff lock crossings g-drift bitstream-check bitstream-references bitstream-compare ready-edges clean flow-wake flow-sinc2
+.PHONY: all netlist cosim force-edges rebuilt layout layout-picture datasheet-plots test rtl sim signoff lock crossings g-drift bitstream-check bitstream-references bitstream-compare ready-edges clean flow-wake flow-sinc2
 
 all: netlist test
 
@@ -31,6 +31,10 @@ build/wake/irisum_wake_cosim.vvp: benches/wake_cosim.v build/wake/irisum_wake.v
 build/wake/irisum_wake_cosim3.vvp: benches/wake_cosim.v build/wake/irisum_wake.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.3 -s irisum_wake_cosim -P irisum_wake_cosim.COPIES=3 -o $@ \
 	  $(COSIM_SOURCES) 2> build/wake/cosim3_compile.log || { cat build/wake/cosim3_compile.log; exit 1; }
+
+# Write the PWL sources of the forced time points (benches/force_edges*.inc)
+force-edges:
+	$(PYTHON) scripts/force_edges.py
 
 # Rebuild the committed netlist and fail if it differs
 rebuilt: netlist

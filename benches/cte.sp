@@ -79,10 +79,17 @@ ccmph cmph 0 20f
 .include $ROOT/spice/irisum_int2.spice
 .include $ROOT/spice/irisum_ota2.spice
 
+* Steps of at most 10 ns. Between the phase edges x1 sits still and the
+* truncation check at reltol 1e-4 holds the steps through each edge, so the
+* ceiling only added points: at 2 ns the deck took 24,130 to 24,372 time
+* points and 500 to 546 s of CPU, at 10 ns 8438 to 8497 and 287 to 299 s,
+* and error_pct moved by at most 1e-9 % (tt, ss_cold and ff_hot, extracted
+* core; doc/failures.md, Step ceilings of the block decks).
+
 .control
 set num_threads=1
 save v(x1pa) v(x1na) v(x1ph) v(x1nh)
-tran 2n $&tstop
+tran 10n $&tstop
 
 * x1 in phase 1 before the step, after it, and after the held phase 2
 let x1a = v(x1pa) - v(x1na)

@@ -13,26 +13,33 @@
 *
 * Each rising comparator clock rings a damped LC tank that hangs on no
 * circuit node. Its inductor's and capacitor's truncation error holds every
-* solver step under 0.08 ns while it rings, a third of a regeneration time
-* constant at ss_cold (0.24 ns), and lets the step grow again once the
-* ringing falls under the current and charge tolerances, about 7 ns after
-* the edge. A breakpoint would do the same at a higher price: ngspice cuts
+* solver step under 0.11 ns while it rings, under half a regeneration time
+* constant at ss_cold (0.24 ns), where Gear's second order still grows the
+* unstable mode instead of damping it, and lets the step grow again once
+* the ringing falls under the current and charge tolerances, about 9 ns
+* after the edge. A breakpoint would do the same at a higher price: ngspice cuts
 * the step to a tenth of the gap to the next breakpoint and the integration
 * order to 1 at each, and the 80 breakpoints of 0.1 ns teeth cost about 340
 * time points a cycle (doc/failures.md, Profile of a whole dc run). The
 * tank rings only on the rising edge, because a 50 ps pulse drives it: the
 * sense bridge reacts 1 ps after the clock crosses half of VDDA.
 *
-* Period 0.7 ns: steps of 0.04 ns on average and 0.075 ns at most.
-* Decay 0.7 ns: the ring reaches the tolerances' floor 7 ns after the edge.
-* C = 1 fF, L = P^2 / (4 pi^2 C) = 12.4 uH, R = 2 L / tau = 35.5 kohm.
+* Period 1.0 ns: steps of 0.050 ns on average and 0.111 ns at most through
+* the 7 ns after the edge, 141 time points (a deck of the tank alone at
+* reltol 1e-3 and trtol 3). The first tank, of period 0.7 ns, took 188
+* points at 0.037 ns on average and 0.081 at most; the longer period took
+* 5% of the Newton iterations out of 40 cycles of the dc deck at ss_cold
+* (doc/failures.md, Forced corners after the wake-up).
+* Decay 0.7 ns: the ring reaches the tolerances' floor 7 to 9 ns after the
+* edge, past comparator 1's slowest 1 mV decision (6.3 ns at ss_cold).
+* C = 1 fF, L = P^2 / (4 pi^2 C) = 25.3 uH, R = 2 L / tau = 72.4 kohm.
 .subckt irisum_force_decision clock
 asense [clock] [edge] irisum_force_sense
 alate edge late irisum_force_pulse
 agate [edge late] pulse irisum_force_and
 adrive [pulse] [drive] irisum_force_drive
-rring drive ring1 35.5k
-lring ring1 ring2 12.4u
+rring drive ring1 72.4k
+lring ring1 ring2 25.3u
 cring ring2 0 1f
 .ends irisum_force_decision
 

@@ -62,10 +62,15 @@ ccmp cmp 0 20f
 * KLU factors the matrix faster and leaves every tolerance as it was
 .option klu
 
+* Steps of at most 10 ns, for the same reason as the cte deck: at 2 ns two
+* mismatch samples at tt took 13,591 and 13,605 time points and 112 to 114 s
+* of CPU, at 10 ns 5290 and 5322 and 57 to 60 s, and vos_mv moved by 0.3 uV
+* in each (extracted core; doc/failures.md, Step ceilings of the block decks).
+
 .control
 set num_threads=1
 save v(x1p) v(x1n)
-tran 2n $&tstop
+tran 10n $&tstop
 
 * x1 in phase 1 of every second cycle
 let x1 = v(x1p) - v(x1n)

@@ -30,9 +30,10 @@ vord_src ord_src 0 {order*vddd}
 xbord ord_src 0 0 vddd vddd order sky130_fd_sc_hd__buf_2
 
 
-* Time points forced after each CLK edge
+* Time points forced around the CLK edges: densely through the wake-up,
+* then only ahead of each edge
 .param tforce0={tstart}
-.include $ROOT/benches/force_edges.inc
+.include $ROOT/benches/force_edges_run.inc
 
 * Modulator, ORDER from the deck's order parameter. The top's two parts are
 * wired as irisum_mod wires them, with the wake-up logic in Icarus.

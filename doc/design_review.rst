@@ -316,8 +316,12 @@ covers each fix.
      - high
      - The whole-circuit decks force a time point every 0.1 ns through the
        2 ns after each rising CLK edge and more coarsely after each falling
-       one (``benches/force_edges.inc``). The posts of dc, order3 and wake
-       fail unless READY rises at edge 8.
+       one (``benches/force_edges.inc``); the dc and order3 decks, whose
+       logic runs in Icarus and changes no output after READY, do so through
+       the first ten edges and keep only the corners ahead of each edge after
+       them (``benches/force_edges_run.inc``; both written by
+       ``scripts/force_edges.py``). The posts of dc, order3 and wake fail
+       unless READY rises at edge 8.
      - The edge check in every whole-circuit run (``scripts/irisum_measure.py``
        and its tests). ``make ready-edges`` runs the dc deck's first 14
        cycles at 21 inputs and three corners (doc/failures.md).
@@ -384,7 +388,7 @@ covers each fix.
        decision until the clock falls, and loads each latch node with about
        100 fF (``spice/irisum_comp.spice``), and in the long decks each rising
        comparator clock rings a damped LC tank on no circuit node, whose
-       truncation error holds the solver's step under 0.08 ns for about 7 ns
+       truncation error holds the solver's step under 0.11 ns for 7 to 9 ns
        (``benches/force_decisions.inc``), since with breakpoints every 0.4 ns
        comparator 2 decided wrong on inputs of a few millivolts at trtol 3
        and x3 peaked at twice the model's, and breakpoints every 0.1 ns cost

@@ -80,14 +80,20 @@ xint2h vdda 0 x1ph x1nh vrefp vrefn vcm x2ph x2nh d db 0
 + p1h p1bh p1eh p1ebh p2h p2bh p2eh p2ebh int_rst bias_en ib2h irisum_int2
 ccmph cmph 0 20f
 
-* KLU and a 5 ns step: the step error moved by 1e-10 and the gain by 4e-6
-* against the sparse solver at 2 ns, in 1.4 minutes instead of 2.4.
+* KLU and steps of at most 20 ns. A 5 ns step against the sparse solver at
+* 2 ns moved the step error by 1e-10 and the gain by 4e-6, in 1.4 minutes
+* instead of 2.4. From 5 to 20 ns the gain moved by 6e-8 and the transfer
+* error by 2.2e-7 at most (ff_hot), the decision at zero stayed the same at
+* tt, ss_cold and ff_hot, and the time points fell from 6305 to 4136 at tt
+* (228 against 184 s of CPU). At 50 ns the decision at zero changed at tt
+* and ff_hot, so the ceiling stops at 20 ns (doc/failures.md, Step ceilings
+* of the block decks).
 .option method=gear klu
 
 .control
 set num_threads=1
 save v(x1pa) v(x1na) v(x1ph) v(x1nh) v(qa) v(vdda)
-tran 5n $&tstop
+tran 20n $&tstop
 
 * x1 in phase 1 before the step, after it, and after the held phase 2
 let x1a = v(x1pa) - v(x1na)

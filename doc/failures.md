@@ -118,6 +118,50 @@ Fix: each rising comparator clock now rings a damped LC tank on no circuit node 
 
 A sixth start ran on the decks of commit 2ed23c4, with the LC tank, after its clean-clone CI run had ended, with no other work on the machine. Five reference decks were written from that run's dc and order3 folders (tt and ss_cold at +0.8 FS, tt at -0.5 FS, tt and ss_cold at +0.7 FS with ORDER high) with the option line replaced and xtrtol removed as the make target does, each with its folder's .spiceinit, and a sixth from a `signoff sim` folder of the dc_deck bench at ss_cold and -0.5 FS, whose fast deck ran beside them; a seventh reference, the order3 deck at ff_hot, which the rule does not name, ran on the eighth core. All six references of the rule finished, after 103 to 157 minutes of CPU each at reltol 1e-4 (against 23.5 to 30.0 for the fast decks), and `scripts/irisum_measure.py compare` passed each: ORDER low at +0.8 FS, 231 ones against 231 at tt (the same 256 bits) and at ss_cold (18 bits apart from bit 115); at -0.5 FS, 65 against 64 at tt (1 count, 105 bits apart from bit 47) and 65 against 65 at ss_cold (58 bits apart from bit 58); ORDER high at +0.7 FS, 217 against 217 at tt and at ss_cold (48 bits apart from bit 43 in each). READY rose at edge 8 in all twelve runs, and DOUT changed 26.6 to 28.6 ns after CLK at tt and 45.2 to 48.7 ns at ss_cold with ORDER low and 33.9 to 36.0 ns and 56.6 to 60.4 ns with ORDER high, fast and reference within 0.6 ns of each other. So the setting of the long decks (Gear, reltol 1e-3, trtol 3, KLU, bypass, the corners after each CLK edge and the LC tank through each decision) passes the acceptance rule in both orders. The bitstreams part after some tens of bits, as a chaotic loop's do on any change of the solver, and the counts stay together. x3's peak in the references was 0.645 V at tt, 0.549 V at ss_cold and 0.660 V at ff_hot (fast decks 0.583, 0.613 and 0.680 V), 1.13, 1.01 and 1.18 times the model's, so the fast decks' 1.22 at ff_hot in order3_x3_peak is the loop's trajectory, not the solver's error. The references ran on the decks of commit 2ed23c4 only; the results hold for the decks as they stand, and no earlier setting has been compared.
 
+### CI past its cut on a slower host
+
+Symptom: the project's CI run of commit 1c1b609, whose decks were those of commit 2ed23c4, did not finish within its 7200 s. Its log shows the spec group of `signoff/irisum.toml` passing 41 of 41 items in 6191 s and ends while the faults group ran; `signoff/irisum_int1.toml` had not started. The clean-clone run of commit 9607d2c here, with the same decks, took 115.8 minutes (spec group 5265 s, faults 879 s, `signoff/irisum_int1.toml` about 10 minutes) with the same iteration counts as the run of 2ed23c4, which took 66.2.
+
+Cause: the whole-circuit runs took 1.7 times as long on that host, and the run's shape made the wall time follow them. From the file times of the run folders: the 4 dc runs, the 3 cte runs and the offset samples started at once; the order3 runs, whose rows are the project's own and come after every locked row, started 30.7 to 35.2 minutes in, when the last locked runs had started, and ended at 84.7 to 87.8 minutes, with five of the eight cores idle for the last 33 minutes. The faults group ran each fault's three corners two at a time (the model_order3 fault's ff_hot run started 8 minutes after the other two), and `signoff/irisum_int1.toml` ran alone after it. The cte bench (500 to 546 s a run at 2 ns steps), the offset samples and the parameter decks that every model and long bench runs first held most of the locked queue's time.
+
+Fix: `.ci/run` starts every configuration but `signoff/irisum.toml` in the background after the layout is built, beside the tests, and runs `signoff/irisum.toml` with twice as many workers as cores, so that the order3 runs start sooner and the cores stay busy. The cte and offset decks and the first integrator's parameter deck take longer step ceilings (Step ceilings of the block decks), and the long decks lose the corners after each CLK edge once the wake-up is over and take a longer tank period (Forced corners after the wake-up). The wall time of the next clean-clone run is in README, Long runs.
+
+### Forced corners after the wake-up
+
+Symptom: in a dc run at ss_cold the solver spent about 108 of its 648 accepted time points a cycle within 3 ns of each rising CLK edge, where the forced corners fall every 0.1 ns, about 120 more through the corners after each falling edge, and about 200 in the 20 ns after the comparator clock, where the LC tank rings (40 cycles of the dc deck at ss_cold and +0.8 FS, `signoff sim ... dc_deck --at cycles=40`, time points counted by their place in the cycle over the last 28 cycles).
+
+The corners after each edge were put in for the kit flip-flops racing in the solver (R27) and for d_cosim's margin while the logic's outputs change. In the dc and order3 decks the logic runs in Icarus and changes no output after READY at edge 8, and the only kit flip-flop left in the solver whose output is used, the clock generator's, resamples an ENABLE that no longer changes. Five settings were run on the same 40 cycles, with seven runs sharing the machine (Newton iterations, accepted and rejected time points):
+
+| Setting | dc at ss_cold, +0.8 FS | order3 at ss_cold, +0.7 FS | Bits after READY against the deck as it stood |
+|---|---|---|---|
+| the deck as it stood (corners at every edge, tank period 0.7 ns) | 111,820; 23,381; 6354 | 120,210; 25,148; 7235 | |
+| only the corners ahead of each edge, at every edge | 105,527; 18,669; 7313 | | the same 31 |
+| those, and 0.3, 1 and 2 ns after each rising edge, 0.5 and 1.5 ns after each falling one | 106,670; 19,249; 7247 | | the same 31 |
+| tank period 1.0 ns | 105,715; 21,878; 5717 | | |
+| tank period 1.4 ns | 100,276; 20,752; 5078 | 110,116; 22,392; 5907 | |
+
+Without the corners the accepted points fell by a fifth but the rejected ones rose, so the iterations fell by 6%. The tank's period sets its steps (a deck of the tank alone: 188 points at 0.037 ns on average through 7 ns at 0.7 ns, 141 at 0.050 ns at 1.0 ns). The 1.4 ns tank's steps of up to 0.15 ns come near 1.5 regeneration time constants at tt, where Gear's second order stops following the unstable mode, so the period taken is 1.0 ns, whose steps stay under half the time constant at ss_cold (0.24 ns).
+
+Change: `scripts/force_edges.py` writes `benches/force_edges_run.inc`, which forces the corners of `benches/force_edges.inc` through the first ten CLK edges and after them only the corners 20, 5 and 1 ns ahead of each edge; the dc and order3 decks include it, and the wake and sleep decks keep the corners at every edge. The tank's period is 1.0 ns (25.3 uH, 72.4 kohm, the same 1 fF and 0.7 ns decay).
+
+Acceptance rule: the fast decks with both changes ran whole (266 cycles) at tt and ss_cold, +0.8 and -0.5 FS with ORDER low and +0.7 FS with ORDER high, and at ff_hot at +0.8 and +0.7 FS, eight runs sharing the machine. Their counts against the references of the decks of commit 2ed23c4 (Acceptance rule of the whole-circuit setting): ORDER low at +0.8 FS, 231 against 231 at tt and 230 against 231 at ss_cold; at -0.5 FS, 65 against 64 at tt and 65 against 65 at ss_cold; ORDER high at +0.7 FS, 218 against 217 at tt and 217 against 217 at ss_cold. READY rose at edge 8 in all eight runs, and DOUT changed 26.4 to 28.4 ns after CLK at tt, 45.2 to 48.4 ns at ss_cold and 19.5 to 20.6 ns at ff_hot with ORDER low, and 33.7 to 35.5, 56.6 to 59.7 and 25.0 to 26.1 ns with ORDER high. The references were not rerun with the new corners and tank: they ran at reltol 1e-4 and trtol 1 with the old forced points, which the teeth-against-tank references showed moved the states by under 1 uV over 14 cycles. x3's peak was 0.613 V at tt, 0.684 V at ss_cold and 0.573 V at ff_hot, 1.07, 1.25 and 1.02 times the model's peaks of the CI run of commit 9607d2c (0.572, 0.546 and 0.560 V), against 1.02, 1.12 and 1.22 with the old decks and 1.13, 1.01 and 1.18 in the references; the ss_cold run sits 0.05 inside order3_x3_peak's 1.3. Against the CI run of commit 9607d2c on its slower host, each run took 10.5 to 15.5% fewer Newton iterations (dc at ss_cold and +0.8 FS: 739,518 against 826,303; order3 at ss_cold: 775,488 against 876,020) and 128,295 accepted and 50,315 rejected time points against 169,890 and 49,243.
+
+### Step ceilings of the block decks
+
+The cte and offset decks ran `tran 2n`, and the first integrator's parameter deck `tran 5n`; ngspice takes the print step as the step ceiling, so between the phase edges, where x1 sits still, every deck stepped at its ceiling. Each deck was rerun from the run folders of the clean-clone run of commit 9607d2c (extracted core, the same netlists) with only the `tran` line changed, with eight to ten runs sharing the machine:
+
+| Deck | Ceiling | Time points | CPU | Figure |
+|---|---|---|---|---|
+| cte, tt / ss_cold / ff_hot | 2 ns | 24,321 / 24,130 / 24,372 | 539 / 546 / 500 s | error_pct 2.045293e-3 / 5.491185e-3 / 8.003635e-4 % |
+| cte, tt / ss_cold / ff_hot | 10 ns | 8480 / 8497 / 8438 | 296 / 299 / 287 s | 2.045294e-3 / 5.491184e-3 / 8.003635e-4 % |
+| offset, two mismatch samples at tt | 2 ns | 13,591 / 13,605 | 114 / 112 s | vos_mv 0.13322 / 0.01084 |
+| offset, the same samples | 10 ns | 5290 / 5322 | 57 / 60 s | 0.13294 / 0.01114 |
+| int1_gain, tt / ss_cold / ff_hot | 5 ns | 6305 / 6341 / 6215 | 228 / 232 / 218 s | gain 0.24989649 / 0.24990431 / 0.24988581, transfer error -1.9564e-5 / -6.4470e-5 / -6.4474e-6, decision at zero 1 / 0 / 0 |
+| int1_gain | 20 ns | 4136 at tt | 184 s at tt | 0.24989643 / 0.24990424 / 0.24988580, -1.9564e-5 / -6.4469e-5 / -6.2251e-6, 1 / 0 / 0 |
+| int1_gain | 50 ns | 3709 / 3910 / 3695 | 162 / 168 / 168 s | 0.24989641 / 0.24990423 / 0.24988578, -1.8897e-5 / -6.7360e-5 / -5.7804e-6, 0 / 0 / 1 |
+
+The cte and offset decks now run `tran 10n` and the parameter deck `tran 20n`. At 50 ns the parameter deck's comparator decided the other way at zero input at tt and ff_hot: that decision sees equal inputs and is settled by the solver's error, so the ceiling stops at 20 ns, where it did not move. The reruns did not reproduce every figure of the CI run itself: the offset samples read 0.0611 and -0.0342 mV there and cte at ff_hot 7.781e-4 %, for a reason not found (the folders hold no ngspice initialisation file, and the run's HOME was not kept). Both ceilings of each rerun drew the same figures, so the comparison stands within the reruns. The 30 offset samples of the row were not rerun at 10 ns before the CI run that README, Long runs names.
+
 ## OTA1 and OTA2
 
 ### Transmission gates near VCM at ss_cold
