@@ -407,5 +407,13 @@ covers each fix.
        ``signoff/pending`` (cpu_budget); each dc and order3 run took 26.1 to
        30.0 minutes of CPU. On commit 9607d2c the same decks, with the same
        iteration counts on a slower host, took 606.4 core-minutes and 115.8
-       minutes, missing the 90. The README's table of run times. The acceptance
-       rule in both orders (R29) on the decks of commit 2ed23c4: passed.
+       minutes, missing the 90, and the project's CI of commit 1c1b609 ran
+       past its 7200 s. On commit 63d4053, on that slower host, with two
+       signoff workers a core, the second configuration beside the tests,
+       longer step ceilings in the block decks and the long decks' corners
+       through the wake-up only: 550.2 core-minutes and 82.3 minutes, and
+       10.5 to 15.5% fewer Newton iterations in each dc and order3 run. The
+       README's table of run times. The acceptance rule in both orders (R29)
+       on the decks of commit 2ed23c4: passed; on those of commit 63d4053,
+       counts within 1 of the same references' counts, which were not
+       rerun.

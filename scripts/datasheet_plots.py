@@ -31,14 +31,14 @@ DC_LIMIT_PCT = 2.0
 DC_GRID = np.linspace(-0.8, 0.8, 161)
 
 # 256-cycle counts of the dc rows, first integrator from its extracted layout,
-# in the CI run of commit 2ed23c4 (input in FS, ones, corner)
+# in the CI run of commit 63d4053 (input in FS, ones, corner)
 TRANSISTOR_POINTS = [
     (0.8, 231, "tt"),
-    (0.8, 231, "ff_hot"),
-    (0.8, 231, "ss_cold"),
+    (0.8, 230, "ff_hot"),
+    (0.8, 230, "ss_cold"),
     (-0.5, 65, "tt"),
 ]
-TRANSISTOR_RUN = "CI run of commit 2ed23c4"
+TRANSISTOR_RUN = "CI run of commit 63d4053"
 CORNER_MARKERS = {"tt": ("o", 9, "tab:green"), "ff_hot": ("s", 13, "tab:red"), "ss_cold": ("^", 9, "tab:purple")}
 
 # Cycles shown around the wake-up of case a

@@ -46,7 +46,7 @@ OpenROAD flow.
 ## Results
 
 Every figure below comes from one clean-clone run of `bash .ci/run` (commit
-2ed23c4, empty HOME, a copy of the shared documents beside it), which ran
+63d4053, empty HOME, a copy of the shared documents beside it), which ran
 `signoff run` on both configurations at the corners tt (1.8 V, 27 C),
 ss_cold (1.62 V, -20 C, high R and C) and ff_hot (1.98 V, 105 C, low R and
 C). irisum_int1 and irisum_ota1 were simulated from their extracted layout
@@ -64,11 +64,11 @@ Rows of the specification, with ORDER low:
 | Row | Limit | Worst (corner) | Other corners | From |
 |---|---|---|---|---|
 | dc_mean_typical, 256-cycle mean error at -0.5 FS | at most 2% FS | 0.78% (tt) | the ideal loop's own error over the same 256 decisions is 0.78% too | transistors, extracted core |
-| dc_mean, 256-cycle mean error at +0.8 FS | at most 2% FS | 0.47% (tt) | 0.47% ss_cold and ff_hot | transistors, extracted core |
-| charge_transfer, largest step at 55% CLK duty | at most 0.1% | 0.0055% (ss_cold) | 0.0020% tt, 0.00078% ff_hot | transistors, extracted core |
+| dc_mean, 256-cycle mean error at +0.8 FS | at most 2% FS | 0.47% (tt) | 0.31% ss_cold and ff_hot | transistors, extracted core |
+| charge_transfer, largest step at 55% CLK duty | at most 0.1% | 0.0055% (ss_cold) | 0.0020% tt, 0.00076% ff_hot | transistors, extracted core |
 | offset, input-referred, 30 mismatch samples | within 0.5 mV | -0.32 to +0.37 mV, 3 sigma about the mean (tt) |  | transistors, extracted core |
-| sndr, -6 dBFS 500 Hz over 2 kHz | at least 74 dB | 78.4 dB (ff_hot) | 79.9 dB tt, 80.0 dB ss_cold | model, noise estimated from .noise |
-| model_agreement, model against transistors at +0.8 FS | at most 2 counts | 1 count (ff_hot) | 0 tt and ss_cold | model and transistors, extracted core |
+| sndr, -6 dBFS 500 Hz over 2 kHz | at least 74 dB | 78.4 dB (ff_hot) | 79.4 dB tt, 80.0 dB ss_cold | model, noise estimated from .noise |
+| model_agreement, model against transistors at +0.8 FS | at most 2 counts | 1 count (ss_cold) | 0 tt and ff_hot | model and transistors, extracted core |
 | active_power | at most 60 uW | 33.2 uW (tt, -0.5 FS) | 23.1 uW ss_cold, 33.1 uW tt and 50.0 uW ff_hot at +0.8 FS (dc bench) | transistors, extracted core |
 | powerdown_current, from VDDA | at most 1 uA | 0.028 uA (ff_hot) | 0.009 uA tt, 0.008 uA ss_cold | transistors, extracted core, kit cells without junction areas |
 | parked, integrator outputs from VCM asleep | at most 20 mV | 0.036 mV (ss_cold) | 0.025 mV tt, 0.024 mV ff_hot | transistors, extracted core |
@@ -93,11 +93,11 @@ third-order loop:
 
 | Row | Limit | Worst (corner) | Other corners | From |
 |---|---|---|---|---|
-| order3_dc, 256-cycle mean error at +0.7 FS | at most 2% FS | 0.47% (tt, ss_cold) | 0.31% ff_hot | transistors, extracted core |
-| order3_agreement, model against transistors at +0.7 FS | at most 2 counts | 1 count (ss_cold, ff_hot) | 0 tt; 217, 217 and 218 ones at tt, ss_cold and ff_hot against the model's 217, 218 and 217 | model and transistors, extracted core |
-| order3_x3_peak, x3's peak over the model's at +0.7 FS | 0.7 to 1.3 | 1.22 (ff_hot) | 1.02 tt, 1.12 ss_cold; x3 peaked at 0.583, 0.613 and 0.680 V against the model's 0.572, 0.546 and 0.560 V | model and transistors, extracted core |
-| order3_sqnr, -6 dBFS 500 Hz, noise off | at least 95 dB | 99.9 dB (ss_cold) | 100.2 dB tt, 100.0 dB ff_hot | model |
-| order3_sndr, -6 dBFS 500 Hz | at least 74 dB | 79.5 dB (ff_hot) | 81.3 dB tt, 81.9 dB ss_cold | model, noise estimated from .noise |
+| order3_dc, 256-cycle mean error at +0.7 FS | at most 2% FS | 0.47% (ss_cold) | 0.31% tt and ff_hot | transistors, extracted core |
+| order3_agreement, model against transistors at +0.7 FS | at most 2 counts | 1 count (every corner) | 218, 217 and 218 ones at tt, ss_cold and ff_hot against the model's 217, 218 and 217 | model and transistors, extracted core |
+| order3_x3_peak, x3's peak over the model's at +0.7 FS | 0.7 to 1.3 | 1.25 (ss_cold) | 1.08 tt, 1.02 ff_hot; x3 peaked at 0.613, 0.684 and 0.573 V against the model's 0.567, 0.546 and 0.559 V | model and transistors, extracted core |
+| order3_sqnr, -6 dBFS 500 Hz, noise off | at least 95 dB | 99.9 dB (ss_cold) | 100.2 dB tt, 100.8 dB ff_hot | model |
+| order3_sndr, -6 dBFS 500 Hz | at least 74 dB | 79.5 dB (ff_hot) | 81.4 dB tt, 81.9 dB ss_cold | model, noise estimated from .noise |
 | order3_range, worst 256-cycle error over +-0.8 FS | at most 2% FS | 0.78% (ss_cold) | 0.63% tt and ff_hot | model |
 | order3_recovery, error after a 1.0 FS overload | at most 2% FS | 0% (every corner) |  | model |
 | order3_adder_weights, worst weight error | at most 5% | 0.75% (ff_hot) | 0.014% tt, 0.71% ss_cold | schematic |
@@ -121,16 +121,16 @@ The model's noise is an estimate from .noise, because ngspice's devices are
 silent in transient (see The model below). The four planted faults of
 `signoff/irisum.toml` were caught: tests/faults/bias_kick_polarity.patch by
 bias_started (3.1e-6 uA at ss_cold), tests/faults/int2_dac_cap_side_halved.patch
-by sndr (48.7 to 51.8 dB), tests/faults/ready_in_settle.patch by logic_bench
+by sndr (46.1 to 55.3 dB), tests/faults/ready_in_settle.patch by logic_bench
 (401 failures) and tests/faults/int3_bias_switch_swapped.patch by
-order3_sqnr (82.3 to 83.2 dB). tests/faults/int1_ci_unit_swapped.patch was caught by lvs of
+order3_sqnr (82.3 to 83.0 dB). tests/faults/int1_ci_unit_swapped.patch was caught by lvs of
 `signoff/irisum_int1.toml` (OUTP and OUTN shorted).
 
 Other figures of the same run: the cte bench reads a DC gain from VIN to x1
-of 0.2499 at every corner (Cs/Ci = 0.25). DOUT changed 45.2 to 48.3 ns
-after CLK rose at ss_cold with ORDER low and 56.6 to 59.9 ns with ORDER
-high, against the 150 ns that the receiver allows, and 19.5 to 20.7 ns at
-ff_hot with ORDER low (25.1 to 26.2 ns high), against at least 5 ns held.
+of 0.2499 at every corner (Cs/Ci = 0.25). DOUT changed 45.2 to 48.4 ns
+after CLK rose at ss_cold with ORDER low and 56.6 to 59.7 ns with ORDER
+high, against the 150 ns that the receiver allows, and 19.5 to 20.6 ns at
+ff_hot with ORDER low (25.0 to 26.1 ns high), against at least 5 ns held.
 The ideal loop's own error over the same 256 decisions is 0.78% at -0.5 FS
 and 0.47% at +0.8 FS, which the transistors match at tt. At tt and -0.5 FS
 VDDA draws 18.4 uA and VDDD 0.040 uA, and the reference pins carry 0.35 uA
@@ -148,13 +148,13 @@ irisum_int1 is one Magic cell of 192.4 x 223.6 um (43,018 um2) with
 irisum_ota1 (147.3 x 51.7 um, 7,622 um2) inside it. The capacitor array of
 52 units and its dummy ring is placed in point-symmetric pairs about its
 centre, and side N of the switch column is drawn as the mirror image of
-side P. The figures come from the same CI run (commit 2ed23c4) of `signoff/irisum_int1.toml`.
+side P. The figures come from the same CI run (commit 63d4053) of `signoff/irisum_int1.toml`.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation in either cell |
 | LVS | irisum_int1 151 devices and 22 ports, irisum_ota1 57 devices and 14 ports, matched |
-| charge_transfer on the extraction | 0.0055% at ss_cold, 0.0021% tt, 0.00080% ff_hot |
+| charge_transfer on the extraction | 0.0055% at ss_cold, 0.0021% tt, 0.00078% ff_hot |
 | Capacitance on G, side P and N | 62.4 and 62.8 fF in all, of which 23.7 fF is the Ch units' own plate parasitics, so 38.7 and 39.1 fF of wiring against 40 fF |
 | Capacitance on S, side P and N | 114.4 and 105.8 fF in all, about 52 and 43 fF of wiring against 60 fF |
 | Planted layout fault (tests/faults/int1_ci_unit_swapped.patch) | caught by lvs |
@@ -260,22 +260,22 @@ at S and 169 uV of OTA1's noise at G at tt, which gave 416 of the 436 uV
 with a lasting step of 1.74 times each sample of OTA1's noise.
 
 The two tables below are the model_sndr and model_order3 benches of the
-clean-clone CI run of commit 2ed23c4 (see Results), with the first
+clean-clone CI run of commit 63d4053 (see Results), with the first
 integrator and OTA1 from their extraction and every other block from its
 schematic. The parameters that both benches read agree. tie is the sign of
 vosc, the side to which comparator 1 decides an exactly balanced input.
 
 | Corner | a1 | e1 | vos1 (uV) | l1 | l2 | c2 | b2 | tie | q1 (uV rms) | q2 (uV rms) | SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.24990 | -2.0e-5 | 14.5 | 4.5e-9 | 1.57e-4 | 0.4999 | 0.2496 | +1 | 342 | 462 | 79.92 |
+| tt | 0.24990 | -2.0e-5 | 14.7 | 4.5e-9 | 1.57e-4 | 0.4999 | 0.2496 | +1 | 342 | 462 | 79.39 |
 | ss_cold | 0.24990 | -6.4e-5 | 149.7 | 5.4e-9 | 1.70e-4 | 0.4998 | 0.2513 | -1 | 323 | 393 | 80.05 |
-| ff_hot | 0.24989 | -6.4e-6 | 22.5 | 4.9e-9 | 1.60e-4 | 0.4999 | 0.2479 | -1 | 425 | 564 | 78.37 |
+| ff_hot | 0.24989 | -6.2e-6 | 22.6 | 4.9e-9 | 1.60e-4 | 0.4999 | 0.2479 | -1 | 425 | 564 | 78.43 |
 
 | Corner | c1 | c2 | f1 | f2 | f3 | l3 | x1max (FS) | x2max, x3max (FS) | SQNR (dB) | SNDR (dB) | range, worst error | recovery error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.4999 | 0.4999 | 3.200 | 2.300 | 0.704 | 1.19e-4 | 1.385 | 1.444 | 100.21 | 81.34 | 0.625% FS at -0.10 FS | 0% FS |
+| tt | 0.4999 | 0.4999 | 3.200 | 2.300 | 0.704 | 1.19e-4 | 1.385 | 1.444 | 100.21 | 81.40 | 0.625% FS at -0.10 FS | 0% FS |
 | ss_cold | 0.4998 | 0.4999 | 3.209 | 2.310 | 0.709 | 1.27e-4 | 1.118 | 1.159 | 99.86 | 81.94 | 0.781% FS at 0 FS | 0% FS |
-| ff_hot | 0.4999 | 0.4999 | 3.190 | 2.291 | 0.699 | 1.22e-4 | 1.403 | 1.465 | 99.97 | 79.54 | 0.625% FS at -0.10 FS | 0% FS |
+| ff_hot | 0.4999 | 0.4999 | 3.190 | 2.291 | 0.699 | 1.22e-4 | 1.403 | 1.465 | 100.77 | 79.49 | 0.625% FS at -0.10 FS | 0% FS |
 
 At tt, q1 holds 224.8 uV of the phase-1 network (both sides, of which
 123.8 uV is kT/C) and 180.7 uV of OTA1's noise at G, which leaves a lasting
@@ -303,7 +303,7 @@ testbench on the model's bitstream (ideal parameters): every word of a
 stream's words against the mean of the bits each covers, all-ones and
 all-zeros streams past the first integrator's wrap, and a reset test that
 fails on any unknown output. On the model's tt bitstream of the CI run of
-commit 2ed23c4 (model_sndr) the words read 69.6 dB SNDR against 79.9 dB for
+commit 63d4053 (model_sndr) the words read 70.2 dB SNDR against 79.4 dB for
 the bitstream (`python3 scripts/irisum_sinc2.py sndr`), because a sinc-squared filter
 after a second-order loop lets aliased quantization noise through, and the
 2 kHz band edge droops 7.84 dB (0.45 dB at 500 Hz). The words suit telemetry
@@ -352,9 +352,9 @@ the differential input divided by full scale.
 | flow/ | Yosys synthesis of the wake-up logic with the Tcl script that writes its kit-cell SPICE netlist, and the OpenROAD flow script, configurations, constraints and timing checks of the wake-up logic and the decimator |
 | benches/ | ngspice testbenches, one for each figure of the specification and of the third-order rows. wake_cosim.v and wake_cosim.inc let the long whole-circuit decks run the wake-up logic in Icarus (see Using it): wake_cosim.v wraps the gate-level netlist in one input and one output vector, and wake_cosim.inc is the analog side of each copy (kit buf_1 receivers, bridges at half of the corner's VDDD, and the kit buf_2 output buffers of the kit-cell netlist) |
 | model/ | The real-number model of both loops and its run bench, the command that simulates its block decks (model/decks/) and runs it, and the charge-bookkeeping model of the first integrator's phase table |
-| scripts/ | Python measurements of the benches' waveforms, the spectrum and SNDR, the decimator's reference filter, the wiring-capacitance report, and the datasheet's plots |
+| scripts/ | Python measurements of the benches' waveforms, the spectrum and SNDR, the decimator's reference filter, the wiring-capacitance report, the datasheet's plots, and the generator of the forced time points |
 | layout/ | Magic Tcl scripts that draw irisum_ota1 and irisum_int1 from the kit's device generators |
-| tests/ | Tests of the measurements, the spectrum, the decimator reference, the flow figures and the phase table, test inputs in tests/cases/, planted faults in tests/faults/, and the RTL testbenches in tests/rtl/ |
+| tests/ | Tests of the measurements, the spectrum, the decimator reference, the flow figures, the phase table and the forced time points, test inputs in tests/cases/, planted faults in tests/faults/, and the RTL testbenches in tests/rtl/ |
 | signoff/ | The two sign-off configurations (the whole modulator, and the drawn core of kind analog), the locked copies of the limits, and the pending list |
 | crossings/ | The crossed-corner configuration, outside signoff/ so that CI does not run it |
 | doc/ | Datasheet with its plots, design review table, failure notes, the crossed-corner table and a picture of the drawn core |
@@ -415,6 +415,13 @@ depend on it. The wake bench keeps the kit cells at transistor level at
 every corner, as the wake_logic bench does, so the logic's own edges are
 still simulated in ngspice.
 
+The time points that the decks force around the CLK edges come from PWL
+sources that `scripts/force_edges.py` writes (`make force-edges`):
+benches/force_edges.inc, at every edge, for the wake and sleep decks, and
+benches/force_edges_run.inc, through the first ten edges and then only
+ahead of each edge, for the dc and order3 decks. tests/test_force_edges.py
+fails when the committed files differ from the script's output.
+
 The configuration also holds block benches with rows of the project's own:
 comp (comparator resolution and decisions), clkgen (non-overlap and
 early-phase lead), wake_logic (the kit-cell wake-up netlist through its edge
@@ -446,54 +453,60 @@ the datasheet's plots from the typical corner of the last `make signoff`.
 ## Long runs
 
 The whole-circuit dc and order3 runs are the longest. The table gives each
-item of the clean-clone CI run above (commit 2ed23c4) on 8 cores: the wall
-time of one run, from its folder's file times, with up to eight runs sharing
-the machine; the CPU time of the whole-circuit transient of one run, from
-ngspice's `rusage all`; and the sum of the runs' wall times, each run having
-had about one core. `bash .ci/run` printed its own total: "CPU time of the
-checks: 356.7 core-minutes (user and system), wall time 66.2 minutes". The
-targets are those of Irisum architecture, section CPU budget of CI.
+item of the clean-clone CI run above (commit 63d4053) on 8 cores, from its
+run folders' file times: the wall time of one run, with up to 16 signoff
+workers and the parameter decks of the dc and order3 benches sharing the 8
+cores, so a run's wall time is longer than its CPU time while the machine
+is oversubscribed; and for dc and order3 the solver's own counts from
+ngspice's `rusage all`, which do not depend on the host. `bash .ci/run`
+printed its own total: "CPU time of the checks: 550.2 core-minutes (user
+and system), wall time 82.3 minutes". The targets are those of Irisum
+architecture, section CPU budget of CI.
 
-| Item | Runs | Wall time of one run | CPU of one run | Sum of wall times, min | Target, each (core-minutes in all) |
-|---|---|---|---|---|---|
-| dc, whole circuit and model, ORDER low | 4 (tt twice, ss_cold, ff_hot) | 28.2 to 30.0 min | 28.2 to 30.0 min (29.2 at ss_cold) | 116 | 25 (100) |
-| order3, whole circuit and model, ORDER high | 3 | 26.1 to 28.1 min | 26.1 to 28.1 min (28.1 at ss_cold) | 82 | 25 (75) |
-| model_sndr, model_order3 | 3 each | 2.7 and 4.2 to 4.4 min | | 21 | 3 (18) |
-| offset | 30 (tt, mismatch) | 0.8 to 1.9 min | | 27 | 1 (30) |
-| wake, sleep | 3 each | 5.8 to 6.9 and 5.6 to 5.8 min | | 36 | 4 (24) |
-| cte, in `signoff/irisum.toml` | 3 | 7.0 to 7.2 min | | 21 | 4.4 (26 for both configurations) |
-| startup, ota1_loop, ota2_loop, int3, sum, comp, clkgen, dsel, wake_logic, wake_rtl, wake_flow | 24 | under 2.2 min each | | 14 | (15) |
-| Faults of `signoff/irisum.toml`, after the spec group | 4 faults: startup, model_sndr and model_order3 at three corners, wake_rtl | | | 8.0 of wall for the group (481 s) | (20) |
-| `signoff/irisum_int1.toml`: layout, DRC, LVS, extraction, cte at three corners, its fault | 1, then 3 cte runs | cte 4.4 to 4.8 min | | 4.9 of wall for the configuration | 5 (and cte above) |
-| Before `signoff run`: Python packages, netlist check, cosim, layout, tests, RTL benches, decimator flow | 1 | | | 2.5 of wall | |
+| Item | Runs | Wall time of one run | Newton iterations of one run | Target, each (core-minutes in all) |
+|---|---|---|---|---|
+| dc, whole circuit and model, ORDER low | 4 (tt twice, ss_cold, ff_hot) | 63.4 to 64.3 min | 668,317 to 739,518 (ss_cold) | 25 (100) |
+| order3, whole circuit and model, ORDER high | 3 | 53.2 to 56.9 min, started 16.0 to 19.1 min in | 713,049 to 775,488 (ss_cold) | 25 (75) |
+| model_sndr, model_order3 | 3 each | 9.7 to 11.5 and 16.5 to 17.8 min | | 3 (18) |
+| offset | 30 (tt, mismatch) | 2.7 to 4.0 min | | 1 (30) |
+| wake, sleep | 3 each | 19.5 to 20.8 and 19.8 to 20.4 min | | 4 (24) |
+| cte, in `signoff/irisum.toml` | 3 | 14.8 to 15.3 min | | 4.4 (26 for both configurations) |
+| startup, ota1_loop, ota2_loop, int3, sum, comp, clkgen, dsel, wake_logic, wake_rtl, wake_flow | 24 | 5.4 min at most each | | (15) |
+| Faults of `signoff/irisum.toml`, after the spec group | 4 faults, each fault's three corners at once | model_order3 5.2 to 5.3 min | | 5.4 of wall for the group (322 s) (20) |
+| `signoff/irisum_int1.toml`, started after the layout beside the tests | 1, then 3 cte runs | 11.0 min for the configuration | | 5 (and cte above) |
+| Before `signoff run`: Python packages, netlist check, cosim, layout, tests, RTL benches, decimator flow | 1 | 3.7 min | | |
 
-The spec group of `signoff/irisum.toml` took 50.7 minutes (3042 s). signoff
-starts the order3 runs after the first wave of the locked rows, 21 to 25
-minutes in, so they set the group's end; its faults then took 8.0 minutes
-and `signoff/irisum_int1.toml` 4.9. The whole run meets the target of 90
-minutes of wall time (and the 75 aimed at), and each dc and order3 run at
-ss_cold meets its 30 minutes of one core, but the 356.7 core-minutes miss
-the target of 330 and the aim of 240. On a 2-core machine they take about
-three hours, so CI could not finish within its cut there. This stands in
-signoff/pending as cpu_budget. Apart from one ngspice deck started and
-stopped within 10 seconds near its start, no other run shared the machine
-during this CI run.
+The spec group of `signoff/irisum.toml` took 73.2 minutes (4392 s), its
+faults 5.4 and the whole run 82.3 minutes, inside the 90 minutes of wall
+time; the 550.2 core-minutes miss the target of 330 and the aim of 240, and
+on a 2-core machine they would take over four hours, so CI could not finish
+within its cut there. This stands in signoff/pending as cpu_budget. The
+memory in use peaked near 19.5 GB of the machine's 23 GB, while the three
+sleep and three wake runs (about 1.8 GB each) ran beside the four dc runs
+and the first order3 runs. No other work ran on the machine during the run.
 
-The clean-clone CI run of commit 9607d2c, which changed documents alone,
-ran on a slower 8-core host and printed "CPU time of the checks: 606.4
-core-minutes (user and system), wall time 115.8 minutes", with SIGNOFF PASS
-on both configurations. Its solver did the same work as in the run of
-2ed23c4 (dc at ss_cold and +0.8 FS: 826,526 Newton iterations, 169,890
-accepted and 49,243 rejected time points in both runs; order3 at ss_cold:
-876,244 iterations in both), but took 3017 s of analysis where the run of
-2ed23c4 took 1751 s. The dc runs took 46.4 to 50.7 minutes of analysis and
-the order3 runs 51.8 to 55.1 (55.1 at ss_cold). The spec group took 87.8
-minutes (5265 s) and its faults 14.6. On that host the run missed the 90
-minutes of wall time and each run's 30 minutes of one core, and it ended 4.2
-minutes inside CI's cut of 120. No other run of this project shared the
-machine. What else the host carried was not measured. The budget is written
-in minutes, so it depends on the host. The iteration and time-point counts
-above are the same on both hosts.
+Against the clean-clone run of commit 9607d2c on the same host (606.4
+core-minutes, 115.8 minutes, spec group 5265 s, faults 879 s, then
+`signoff/irisum_int1.toml` alone for about 10 minutes), four changes made
+the difference (doc/failures.md, CI past its cut on a slower host):
+`.ci/run` runs `signoff/irisum.toml` with twice as many workers as cores,
+which started the order3 runs 16 to 19 minutes in instead of 31 to 35 and
+ran each fault's three corners at once; it starts
+`signoff/irisum_int1.toml` beside the tests; the cte and offset decks and
+the first integrator's parameter deck take step ceilings of 10, 10 and 20
+ns in place of 2, 2 and 5 (Step ceilings of the block decks); and the long
+decks force the corners around the CLK edges through the wake-up only and
+ring a 1.0 ns tank (Forced corners after the wake-up), which took 10.5 to
+15.5% of the Newton iterations out of each dc and order3 run (dc at ss_cold
+and +0.8 FS: 739,518 against 826,303).
+
+The project's CI run of commit 1c1b609, with the decks of commit 2ed23c4,
+did not finish within its 7200 s: its spec group alone took 6191 s. The
+clean-clone run of commit 2ed23c4 itself had taken 66.2 minutes and 356.7
+core-minutes with the same iteration counts as the run of 9607d2c here, so
+the hosts differ by up to about 1.7 times in the time of the same solver
+work, and the wall time of the run of 63d4053 on the slowest of them was not
+measured.
 
 With the wake-up logic in the solver and trtol 1 (the clean-clone CI run of
 commit 3ea4493), each dc run took 61 to 68 minutes of one core, each order3
@@ -502,28 +515,35 @@ Icarus, trtol 3 and breakpoints every 0.1 ns through each comparator
 decision brought the dc runs to 38 to 42 minutes and the order3 runs to 50
 to 54 (CI run of commit 72fe69c: 104.5 minutes and 474.3 core-minutes, with
 reference runs sharing the machine for 11 minutes). The damped LC tank that
-now holds the step short through each decision without breakpoints took a
+holds the step short through each decision without breakpoints took a
 quarter of the time points out (doc/failures.md, The decision teeth's
 breakpoints and the first integrator's step, and x3's peak in the long
 decks).
 
-The decks of commit 2ed23c4 pass the acceptance rule in both orders: six
-reference runs at reltol 1e-4 and trtol 1 without KLU and bypass, written
-from the fast decks of that CI run (and of `signoff sim` at ss_cold and
--0.5 FS), took 103 to 157 minutes of CPU each, and every count of ones
-came within 1 of its reference (0 counts apart in five runs, 1 at tt and
--0.5 FS), with READY at edge 8 and DOUT inside its window in all twelve
-(doc/failures.md, Acceptance rule of the whole-circuit setting).
+The long decks pass the acceptance rule in both orders. The decks of commit
+2ed23c4 were compared with six reference runs at reltol 1e-4 and trtol 1
+without KLU and bypass (103 to 157 minutes of CPU each): every count of
+ones came within 1 (0 counts apart in five runs, 1 at tt and -0.5 FS), with
+READY at edge 8 and DOUT inside its window in all twelve (doc/failures.md,
+Acceptance rule of the whole-circuit setting). The decks of commit 63d4053,
+with the new corners and tank, ran whole at the same six points and at
+ff_hot; their counts came within 1 of those references' counts (1 apart at
+ss_cold +0.8 FS, tt -0.5 FS and tt +0.7 FS with ORDER high, 0 in the other
+three), with READY at edge 8 and DOUT in its window in all eight. The
+references were not rerun with the new corners and tank (doc/failures.md,
+Forced corners after the wake-up).
 
 ## Open items
 
 `signoff/pending` lists what is not met or not built, and CI prints it:
 
 - sndr_stretch: the stretch SNDR of 80 dB. The model reads 78.4 dB at
-  ff_hot (79.9 dB tt, 80.0 dB ss_cold), limited by OTA1's noise sampled at
+  ff_hot (79.4 dB tt, 80.0 dB ss_cold), limited by OTA1's noise sampled at
   G in both phases. The row is printed and gates nothing.
 - cpu_budget: the target of 330 core-minutes for CI and the aim of 240
-  (Long runs: 356.7 core-minutes in the CI run of commit 2ed23c4, which met
-  the 90 minutes of wall time and the 30 minutes of one core for each dc
-  and order3 run at ss_cold; the same decks in the CI run of commit 9607d2c,
-  on a slower host, took 606.4 core-minutes and 115.8 minutes, missing both).
+  (Long runs: 550.2 core-minutes and 82.3 minutes in the CI run of commit
+  63d4053, which meets the 90 minutes of wall time on this host; the 30
+  minutes of one core for each dc and order3 run are not shown, because the
+  runs shared oversubscribed cores, and their iteration counts are 10.5 to
+  15.5% below those of the runs that took 28 to 30 minutes on the host of
+  commit 2ed23c4).

@@ -38,8 +38,8 @@ The comparator decides at the start of phase 1, so DOUT changes shortly after ea
 |---|---|---|---|
 | CLK frequency | 512 kHz | | |
 | CLK duty | 45 to 55% | | |
-| DOUT valid after a rising CLK edge | at most 150 ns (ss_cold) | 45.2 to 48.3 ns at ss_cold with ORDER low, 56.6 to 59.9 ns with ORDER high | dc, order3 |
-| DOUT held after the next rising CLK edge | at least 5 ns (ff_hot) | 19.5 to 20.7 ns at ff_hot with ORDER low, 25.1 to 26.2 ns with ORDER high | dc, order3 |
+| DOUT valid after a rising CLK edge | at most 150 ns (ss_cold) | 45.2 to 48.4 ns at ss_cold with ORDER low, 56.6 to 59.7 ns with ORDER high | dc, order3 |
+| DOUT held after the next rising CLK edge | at least 5 ns (ff_hot) | 19.5 to 20.6 ns at ff_hot with ORDER low, 25.0 to 26.1 ns with ORDER high | dc, order3 |
 | ENABLE to READY | at most 20 us | 15.58 us at tt, ss_cold and ff_hot | wake |
 | Bias start-up, to 5% of final current | at most 6 us | 1.45 us at ss_cold (schematic) | startup |
 | RESET while the supplies ramp | high | | wake (supply ramp case) |
@@ -100,28 +100,28 @@ The ORDER pin selects the loop. The wake-up logic captures ORDER while the macro
 
 Each state of the third-order loop swings less than in the second-order loop, because with the input fed forward the first integrator sees only shaped quantization noise. In the model's DC sweep x3 reaches its clip at every corner, and every DC input of the range still converts (row order3_range, worst window error 0.63 to 0.78% FS in the model_order3 runs named below).
 
-The table below gives each mode at each corner, from the clean-clone CI run of commit 2ed23c4 (`bash .ci/run`). The SNDR figures come from the model with noise estimated from .noise, because ngspice's devices are silent in transient, on parameters from block decks at the corner with the first integrator and OTA1 from their extracted layout. The power figures come from the whole circuit on transistors: the dc bench with ORDER low and the order3 bench with ORDER high (power_uw, VDDA and VDDD together).
+The table below gives each mode at each corner, from the clean-clone CI run of commit 63d4053 (`bash .ci/run`). The SNDR figures come from the model with noise estimated from .noise, because ngspice's devices are silent in transient, on parameters from block decks at the corner with the first integrator and OTA1 from their extracted layout. The power figures come from the whole circuit on transistors: the dc bench with ORDER low and the order3 bench with ORDER high (power_uw, VDDA and VDDD together).
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | Input range, both orders | -0.8 to +0.8 FS | -0.8 to +0.8 FS | -0.8 to +0.8 FS | rows dc_mean and order3_range |
-| SNDR, second order | 79.9 dB | 80.0 dB | 78.4 dB | model_sndr, model with noise estimated from .noise |
-| SNDR, third order | 81.3 dB | 81.9 dB | 79.5 dB | model_order3, model with noise estimated from .noise |
-| SQNR, third order | 100.2 dB | 99.9 dB | 100.0 dB | model_order3, model without noise |
+| SNDR, second order | 79.4 dB | 80.0 dB | 78.4 dB | model_sndr, model with noise estimated from .noise |
+| SNDR, third order | 81.4 dB | 81.9 dB | 79.5 dB | model_order3, model with noise estimated from .noise |
+| SQNR, third order | 100.2 dB | 99.9 dB | 100.8 dB | model_order3, model without noise |
 | Active power, second order | 33.2 uW at -0.5 FS, 33.1 uW at +0.8 FS | 23.1 uW at +0.8 FS | 50.0 uW at +0.8 FS | dc bench, transistors, extracted core |
 | Active power, third order, +0.7 FS | 39.6 uW | 27.6 uW | 59.8 uW | order3 bench, transistors, extracted core |
 
-The third order gains 1.2 to 1.9 dB of SNDR over the second order at each corner, because thermal noise, not quantization noise, sets both (Noise in the third order).
+The third order gains 1.1 to 2.0 dB of SNDR over the second order at each corner, because thermal noise, not quantization noise, sets both (Noise in the third order).
 
 ### Noise in the third order
 
 Thermal noise stays the first integrator's. Its sampled kT/C noise and OTA1's noise reach the output unshaped in both loops, while the noise of the second and third integrators, the adder and comparator 2 is shaped by the loop. The third order lowers only the quantization noise (100.0 dB SQNR on the ideal loop against 85.4 dB for the second-order loop, Irisum architecture, section Third-order loop), so its SNDR sits at the same thermal floor. The model's q1 is the same in both loops at a corner, its q2 takes c1 in place of c2, and its q3 takes INT3 as INT2's circuit on its own OTA2. The 80 dB stretch row is judged on the second-order loop.
 
-The noise budget of both orders, as the model takes it at each corner: q1, q2 and q3 are the rms noise that each sample adds to x1, x2 and x3, from the .noise decks of The model (README), in the CI run of commit 2ed23c4.
+The noise budget of both orders, as the model takes it at each corner: q1, q2 and q3 are the rms noise that each sample adds to x1, x2 and x3, from the .noise decks of The model (README), in the CI run of commit 63d4053.
 
 | Corner | q1, both orders | q2, second order | q2 and q3, third order | SNDR, second / third order |
 |---|---|---|---|---|
-| tt | 342 uV | 462 uV | 462 and 462 uV | 79.9 / 81.3 dB |
+| tt | 342 uV | 462 uV | 462 and 462 uV | 79.4 / 81.4 dB |
 | ss_cold | 323 uV | 393 uV | 393 and 393 uV | 80.0 / 81.9 dB |
 | ff_hot | 425 uV | 564 uV | 564 and 564 uV | 78.4 / 79.5 dB |
 
@@ -129,13 +129,13 @@ q1 is the first integrator's: at tt 224.8 uV of the phase-1 network (both sides,
 
 ### Power in the third order
 
-With ORDER high, OTA3 adds 3 uA and comparator 2 about 0.1 uA, about 6 uW at tt (Irisum architecture, section Third-order loop), so the budget is about 39 uW against the 60 uW row. The whole circuit measured as below in the CI run of commit 2ed23c4 (dc bench at +0.8 FS with ORDER low, order3 bench at +0.7 FS with ORDER high, transistors with the extracted core):
+With ORDER high, OTA3 adds 3 uA and comparator 2 about 0.1 uA, about 6 uW at tt (Irisum architecture, section Third-order loop), so the budget is about 39 uW against the 60 uW row. The whole circuit measured as below in the CI run of commit 63d4053 (dc bench at +0.8 FS with ORDER low, order3 bench at +0.7 FS with ORDER high, transistors with the extracted core):
 
 | Corner | Supply | ORDER low: VDDA, VDDD, power | ORDER high: VDDA, VDDD, power | Added by the third order |
 |---|---|---|---|---|
-| tt | 1.8 V | 18.3 uA, 0.037 uA, 33.1 uW | 22.0 uA, 0.037 uA, 39.6 uW | 3.6 uA, 6.5 uW |
-| ss_cold | 1.62 V | 14.3 uA, 0.032 uA, 23.1 uW | 17.0 uA, 0.032 uA, 27.6 uW | 2.8 uA, 4.5 uW |
-| ff_hot | 1.98 V | 25.2 uA, 0.055 uA, 50.0 uW | 30.2 uA, 0.055 uA, 59.8 uW | 5.0 uA, 9.8 uW |
+| tt | 1.8 V | 18.3 uA, 0.037 uA, 33.1 uW | 21.9 uA, 0.037 uA, 39.6 uW | 3.6 uA, 6.5 uW |
+| ss_cold | 1.62 V | 14.3 uA, 0.031 uA, 23.1 uW | 17.0 uA, 0.032 uA, 27.6 uW | 2.8 uA, 4.5 uW |
+| ff_hot | 1.98 V | 25.2 uA, 0.056 uA, 50.0 uW | 30.2 uA, 0.056 uA, 59.8 uW | 5.0 uA, 9.8 uW |
 
 At ff_hot the third-order loop draws 59.8 uW, 0.2 uW inside the 60 uW of the specification's active_power row, which is judged at tt with ORDER low (33.2 uW). This is the least margin of any mode and corner. The reference pins carry 0.16 to 0.23 uA each in both orders at +0.7 and +0.8 FS apart from the supplies.
  The adder carries only switched charge. With ORDER low, the third integrator, OTA3 and comparator 2 are unbiased and parked, and in sleep every one of them is off, so the sleep rows hold for both values of ORDER.
@@ -327,16 +327,16 @@ The reference pins carry switched charge apart from the supplies, 0.35 uA each a
 
 ## Results
 
-The table gives every row of the specification with its worst corner, and the third-order rows follow under Loop orders. The figures come from the clean-clone CI run of commit 2ed23c4 (`bash .ci/run`, which runs `signoff run` on both configurations). Transistor figures are simulations of the whole circuit or a block with the first integrator and OTA1 from their extracted layout and every other block from its schematic, with the wake-up logic in Icarus in the dc, order3 and sleep benches. Model figures come from the real-number model with parameters from block decks at the same corner, and its noise is an estimate from .noise, because ngspice's devices are silent in transient.
+The table gives every row of the specification with its worst corner, and the third-order rows follow under Loop orders. The figures come from the clean-clone CI run of commit 63d4053 (`bash .ci/run`, which runs `signoff run` on both configurations). Transistor figures are simulations of the whole circuit or a block with the first integrator and OTA1 from their extracted layout and every other block from its schematic, with the wake-up logic in Icarus in the dc, order3 and sleep benches. Model figures come from the real-number model with parameters from block decks at the same corner, and its noise is an estimate from .noise, because ngspice's devices are silent in transient.
 
 | Row of the specification | Limit | Worst (corner) | Other corners | From |
 |---|---|---|---|---|
 | dc_mean_typical, 256-cycle mean error at -0.5 FS | at most 2% FS | 0.78% (tt) | the ideal loop's own error over the same 256 decisions is 0.78% too | transistors, extracted core |
-| dc_mean, 256-cycle mean error at +0.8 FS | at most 2% FS | 0.47% (tt) | 0.47% ss_cold and ff_hot | transistors, extracted core |
-| charge_transfer, largest step at 55% CLK duty | at most 0.1% | 0.0055% (ss_cold) | 0.0020% tt, 0.00078% ff_hot | transistors, extracted core |
+| dc_mean, 256-cycle mean error at +0.8 FS | at most 2% FS | 0.47% (tt) | 0.31% ss_cold and ff_hot | transistors, extracted core |
+| charge_transfer, largest step at 55% CLK duty | at most 0.1% | 0.0055% (ss_cold) | 0.0020% tt, 0.00076% ff_hot | transistors, extracted core |
 | offset, input-referred, 30 mismatch samples | within 0.5 mV | -0.32 to +0.37 mV, 3 sigma about the mean (tt) |  | transistors, extracted core |
-| sndr, -6 dBFS 500 Hz over 2 kHz | at least 74 dB | 78.4 dB (ff_hot) | 79.9 dB tt, 80.0 dB ss_cold | model, noise estimated from .noise |
-| model_agreement, model against transistors at +0.8 FS | at most 2 counts | 1 count (ff_hot) | 0 tt and ss_cold | model and transistors, extracted core |
+| sndr, -6 dBFS 500 Hz over 2 kHz | at least 74 dB | 78.4 dB (ff_hot) | 79.4 dB tt, 80.0 dB ss_cold | model, noise estimated from .noise |
+| model_agreement, model against transistors at +0.8 FS | at most 2 counts | 1 count (ss_cold) | 0 tt and ff_hot | model and transistors, extracted core |
 | active_power | at most 60 uW | 33.2 uW (tt, -0.5 FS) | 23.1 uW ss_cold, 33.1 uW tt and 50.0 uW ff_hot at +0.8 FS (dc bench) | transistors, extracted core |
 | powerdown_current, from VDDA | at most 1 uA | 0.028 uA (ff_hot) | 0.009 uA tt, 0.008 uA ss_cold | transistors, extracted core, kit cells without junction areas |
 | parked, integrator outputs from VCM asleep | at most 20 mV | 0.036 mV (ss_cold) | 0.025 mV tt, 0.024 mV ff_hot | transistors, extracted core |
@@ -380,7 +380,7 @@ The sinc-squared decimator by 128 (`rtl/irisum_sinc2.sv`) turns the bitstream in
 
 | Figure | Bitstream | Words | Source |
 |---|---|---|---|
-| SNDR, -6 dBFS 500 Hz, 2 kHz band, tt | 79.9 dB | 69.6 dB | model_sndr bitstream of the CI run of commit 2ed23c4 at tt, words from `scripts/irisum_sinc2.py sndr` |
+| SNDR, -6 dBFS 500 Hz, 2 kHz band, tt | 79.4 dB | 70.2 dB | model_sndr bitstream of the CI run of commit 63d4053 at tt, words from `scripts/irisum_sinc2.py sndr` |
 | SNDR, the same at ss_cold | 80.0 dB | 69.9 dB | the same at ss_cold |
 | SNDR, the same at ff_hot | 78.4 dB | 70.0 dB | the same at ff_hot |
 | SNDR, ideal loop | 85.4 dB | 70.1 dB | model with ideal parameters |

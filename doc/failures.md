@@ -124,7 +124,7 @@ Symptom: the project's CI run of commit 1c1b609, whose decks were those of commi
 
 Cause: the whole-circuit runs took 1.7 times as long on that host, and the run's shape made the wall time follow them. From the file times of the run folders: the 4 dc runs, the 3 cte runs and the offset samples started at once; the order3 runs, whose rows are the project's own and come after every locked row, started 30.7 to 35.2 minutes in, when the last locked runs had started, and ended at 84.7 to 87.8 minutes, with five of the eight cores idle for the last 33 minutes. The faults group ran each fault's three corners two at a time (the model_order3 fault's ff_hot run started 8 minutes after the other two), and `signoff/irisum_int1.toml` ran alone after it. The cte bench (500 to 546 s a run at 2 ns steps), the offset samples and the parameter decks that every model and long bench runs first held most of the locked queue's time.
 
-Fix: `.ci/run` starts every configuration but `signoff/irisum.toml` in the background after the layout is built, beside the tests, and runs `signoff/irisum.toml` with twice as many workers as cores, so that the order3 runs start sooner and the cores stay busy. The cte and offset decks and the first integrator's parameter deck take longer step ceilings (Step ceilings of the block decks), and the long decks lose the corners after each CLK edge once the wake-up is over and take a longer tank period (Forced corners after the wake-up). The wall time of the next clean-clone run is in README, Long runs.
+Fix: `.ci/run` starts every configuration but `signoff/irisum.toml` in the background after the layout is built, beside the tests, and runs `signoff/irisum.toml` with twice as many workers as cores, so that the order3 runs start sooner and the cores stay busy. The cte and offset decks and the first integrator's parameter deck take longer step ceilings (Step ceilings of the block decks), and the long decks lose the corners after each CLK edge once the wake-up is over and take a longer tank period (Forced corners after the wake-up). The clean-clone run of commit 63d4053 here took 82.3 minutes and 550.2 core-minutes, with the order3 runs started 16.0 to 19.1 minutes in and the faults group in 322 s, each fault's three corners at once (README, Long runs). Its memory in use peaked near 19.5 GB of 23 GB.
 
 ### Forced corners after the wake-up
 
@@ -160,7 +160,7 @@ The cte and offset decks ran `tran 2n`, and the first integrator's parameter dec
 | int1_gain | 20 ns | 4136 at tt | 184 s at tt | 0.24989643 / 0.24990424 / 0.24988580, -1.9564e-5 / -6.4469e-5 / -6.2251e-6, 1 / 0 / 0 |
 | int1_gain | 50 ns | 3709 / 3910 / 3695 | 162 / 168 / 168 s | 0.24989641 / 0.24990423 / 0.24988578, -1.8897e-5 / -6.7360e-5 / -5.7804e-6, 0 / 0 / 1 |
 
-The cte and offset decks now run `tran 10n` and the parameter deck `tran 20n`. At 50 ns the parameter deck's comparator decided the other way at zero input at tt and ff_hot: that decision sees equal inputs and is settled by the solver's error, so the ceiling stops at 20 ns, where it did not move. The reruns did not reproduce every figure of the CI run itself: the offset samples read 0.0611 and -0.0342 mV there and cte at ff_hot 7.781e-4 %, for a reason not found (the folders hold no ngspice initialisation file, and the run's HOME was not kept). Both ceilings of each rerun drew the same figures, so the comparison stands within the reruns. The 30 offset samples of the row were not rerun at 10 ns before the CI run that README, Long runs names.
+The cte and offset decks now run `tran 10n` and the parameter deck `tran 20n`. At 50 ns the parameter deck's comparator decided the other way at zero input at tt and ff_hot: that decision sees equal inputs and is settled by the solver's error, so the ceiling stops at 20 ns, where it did not move. The reruns did not reproduce every figure of the CI run itself: the offset samples read 0.0611 and -0.0342 mV there and cte at ff_hot 7.781e-4 %, for a reason not found (the folders hold no ngspice initialisation file, and the run's HOME was not kept). Both ceilings of each rerun drew the same figures, so the comparison stands within the reruns. In the clean-clone run of commit 63d4053, at the new ceilings, the offset row's 30 samples gave 3 sigma of 0.36556 mV against 0.36553 mV in the run of commit 9607d2c, and charge_transfer 0.0020453, 0.0055134 and 0.00075590 % at tt, ss_cold and ff_hot against 0.0020453, 0.0054912 and 0.00077813 %; the model's a1, e1 and vos1 moved by at most 6.5e-8, 2.2e-7 and 0.22 uV, and its SNDR at tt by -0.52 dB (79.39 against 79.92 dB) with the same seeded noise; which of those changes moved the SNDR was not separated.
 
 ## OTA1 and OTA2
 
