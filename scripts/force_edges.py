@@ -73,39 +73,26 @@ RUN = """\
 
 def cycle_terms(base, dense):
     """Time expressions of one cycle's corners from base (a parameter expression)."""
-    terms = []
-    if dense:
-        for x in RISE_NS:
-            terms.append(f"{base}" if x == 0 else f"{base} + {x:.1f}n")
-    else:
-        terms.append(f"{base}")
-    for before in AHEAD_NS:
-        terms.append(f"{base} + tclk/2 - {before}n")
-    terms.append(f"{base} + tclk/2")
-    if dense:
-        for x in FALL_NS:
-            terms.append(f"{base} + tclk/2 + {x:.1f}n")
-    for before in AHEAD_NS:
-        terms.append(f"{base} + tclk - {before}n")
+    rise = RISE_NS if dense else [0.0]
+    fall = FALL_NS if dense else []
+    terms = [base if x == 0 else f"{base} + {x:.1f}n" for x in rise]
+    terms += [f"{base} + tclk/2 - {before}n" for before in AHEAD_NS] + [f"{base} + tclk/2"]
+    terms += [f"{base} + tclk/2 + {x:.1f}n" for x in fall]
+    terms += [f"{base} + tclk - {before}n" for before in AHEAD_NS]
     return terms
 
 
 def pwl_lines(name, terms, repeat_from):
     """A PWL source at 0 V whose corners are the given times, wrapped for SPICE."""
-    words = ["0 0"] + [f"{{{t}}} 0" for t in terms]
     lines = []
-    line = f"{name} force 0 pwl("
-    first = True
-    for word in words:
-        piece = word if first else " " + word
-        if len(line) + len(piece) > 100 and not first:
+    line = f"{name} force 0 pwl(0 0"
+    for word in (f"{{{t}}} 0" for t in terms):
+        if len(line) + 1 + len(word) > 100:
             lines.append(line)
             line = "+ " + word
         else:
-            line += piece
-        first = False
-    line += f") r={{{repeat_from}}}"
-    lines.append(line)
+            line += " " + word
+    lines.append(line + f") r={{{repeat_from}}}")
     return "\n".join(lines) + "\n"
 
 

@@ -30,6 +30,7 @@ def corners(text):
 def extended(times, repeat, stop):
     """The corners of a PWL that repeats from `repeat` to its last corner, up to stop."""
     period = times[-1] - repeat
+    assert period > 0, "the PWL must end after its repeat time"
     head = list(times)
     tail = times[times > repeat]
     shift = period
