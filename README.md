@@ -476,6 +476,14 @@ architecture, section CPU budget of CI.
 | `signoff/irisum_int1.toml`, started after the layout beside the tests | 1, then 3 cte runs | 11.0 min for the configuration | | 5 (and cte above) |
 | Before `signoff run`: Python packages, netlist check, cosim, layout, tests, RTL benches, decimator flow | 1 | 3.7 min | | |
 
+Each item's own core-minutes were not recorded in this run: with more
+workers than cores a run's wall time overstates its CPU time, and ngspice's
+analysis time in the dc and order3 logs follows the wall time (3790 to 3844
+s for the dc runs, whose processes showed 33.5 minutes of CPU at 56 minutes
+of wall). The target column is the plan's; only the run's total of 550.2
+core-minutes was measured, and the iteration counts stand in for the long
+runs' share.
+
 The spec group of `signoff/irisum.toml` took 73.2 minutes (4392 s), its
 faults 5.4 and the whole run 82.3 minutes, inside the 90 minutes of wall
 time; the 550.2 core-minutes miss the target of 330 and the aim of 240, and
